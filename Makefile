@@ -1,0 +1,49 @@
+# ==============================================================================
+# Makefile  netlists, benches and sign-off of pinsampler
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON   ?= python3
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist setup loop test clean
+
+all: netlist
+
+# ------------------------------------------------------------------------------
+# Netlists from the leaf schematics
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Set-up, main job and tests
+# ------------------------------------------------------------------------------
+
+VENV := build/venv
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
+loop: setup netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/pinsampler.toml loop --corner tt
+
+test: setup netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m pytest -q tests
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH bash benches/signoff_all.sh

@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loopmeasure.py  lock figures from ngspice wrdata files
+# ==============================================================================
+
+import argparse
+import io
+import sys
+from pathlib import Path
+
+import numpy as np
+
+WINDOW_CYCLES = 20
+
+
+# ------------------------------------------------------------------------------
+# wrdata files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Return the vectors of an ngspice wrdata file as (time, value) pairs."""
+    text = Path(path).read_text()
+    if not text.strip():
+        raise ValueError(f"{path}: no data")
+    try:
+        data = np.loadtxt(io.StringIO(text), ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled data: {error}") from None
+
+    if data.shape[1] % 2:
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected time and value pairs")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+
+    vectors = [(data[:, k], data[:, k + 1]) for k in range(0, data.shape[1], 2)]
+    for time, _ in vectors:
+        backwards = np.flatnonzero(np.diff(time) < 0)
+        if backwards.size:
+            raise ValueError(f"{path}: time runs backwards after {time[backwards[0]]:.6g} s")
+    return vectors
+
+
+def read_vector(spec):
+    """Read 'FILE' or 'FILE:N', the Nth vector of FILE counted from 1."""
+    path, colon, index = str(spec).rpartition(":")
+    if not colon or not index.isdigit():
+        path, index = str(spec), "1"
+    vectors = read_wrdata(path)
+    n = int(index)
+    if not 1 <= n <= len(vectors):
+        raise ValueError(f"{path}: has {len(vectors)} vectors, no vector {n}")
+    return vectors[n - 1]
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def rising_crossings(time, value, level=0.0):
+    """Times at which value rises through level, interpolated linearly."""
+    k = np.flatnonzero((value[:-1] < level) & (value[1:] >= level))
+    return time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
+def reference_edges(time, value):
+    """Rising edges of a clock at mid-swing."""
+    return rising_crossings(time, value, 0.5 * (value.min() + value.max()))
+
+
+def vco_phase(crossings, times):
+    """VCO rising crossings counted up to each time, with the fraction of a cycle."""
+    return np.interp(times, crossings, np.arange(crossings.size))
+
+
+# ------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------
+
+def loop_timing(crossings, edges):
+    """Reference edge minus the nearest VCO rising crossing, for each timed edge.
+
+    Only edges inside the span of the VCO crossings can be timed. The nearest
+    crossing lies within half a VCO period, so the result is wrapped by
+    construction.
+    """
+    edges = edges[(edges >= crossings[0]) & (edges <= crossings[-1])]
+    nearest = np.floor(vco_phase(crossings, edges) + 0.5).astype(int)
+    return edges, edges - crossings[nearest]
+
+
+def lock_window(crossings, edges):
+    """The last WINDOW_CYCLES + 1 timed reference edges and their timing."""
+    if crossings.size < 2:
+        raise ValueError(f"{crossings.size} VCO rising crossings, need at least 2")
+    edges, timing = loop_timing(crossings, edges)
+    if edges.size < WINDOW_CYCLES + 1:
+        raise ValueError(f"{edges.size} reference edges within the VCO record, "
+                         f"need {WINDOW_CYCLES + 1}")
+    return edges[-WINDOW_CYCLES - 1:], timing[-WINDOW_CYCLES - 1:]
+
+
+def cycles_per_ref(crossings, edges):
+    """VCO cycles per reference cycle over the last WINDOW_CYCLES cycles."""
+    window, _ = lock_window(crossings, edges)
+    phase = vco_phase(crossings, window[[0, -1]])
+    return (phase[1] - phase[0]) / WINDOW_CYCLES
+
+
+def steady_timing(crossings, edges):
+    """Timing over the lock window, unwrapped by the mean VCO period.
+
+    A loop that locks half a VCO period away from the rising crossings sits
+    on the wrap, so its timing must not read as jumps of a whole period.
+    """
+    window, timing = lock_window(crossings, edges)
+    period = (window[-1] - window[0]) / (WINDOW_CYCLES * cycles_per_ref(crossings, edges))
+    return window, np.unwrap(timing, period=period)
+
+
+def residual_ps(crossings, edges):
+    """Largest deviation of the timing from its mean over the lock window, in ps."""
+    _, timing = steady_timing(crossings, edges)
+    return 1e12 * np.max(np.abs(timing - timing.mean()))
+
+
+def mean_power_mw(voltage, current, start, stop):
+    """Mean power delivered by one supply over start..stop, in mW.
+
+    voltage and current are (time, value) pairs. The current is the source's
+    branch current as ngspice writes it (i(vdd), positive into the + node),
+    so a supply that delivers power has a negative current.
+    """
+    if not stop > start:
+        raise ValueError(f"empty power window {start:.6g} to {stop:.6g} s")
+    for time, _ in (voltage, current):
+        if start < time[0] or stop > time[-1]:
+            raise ValueError(f"power window {start:.6g} to {stop:.6g} s outside the record")
+
+    inside = np.concatenate([voltage[0], current[0]])
+    grid = np.unique(np.concatenate([[start, stop], inside[(inside > start) & (inside < stop)]]))
+    power = -np.interp(grid, *voltage) * np.interp(grid, *current)
+    mean = np.trapezoid(power, grid) / (stop - start)
+    if mean < 0:
+        raise ValueError("supply absorbs power: check the sign of its current")
+    return 1e3 * mean
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Lock figures of a loop run from ngspice wrdata files. "
+                    "FILE:N selects the Nth vector of FILE (from 1).")
+    parser.add_argument("vco", help="differential VCO voltage")
+    parser.add_argument("ref", help="reference clock")
+    parser.add_argument("--supply", nargs=2, action="append", default=[],
+                        metavar=("VOLTAGE", "CURRENT"),
+                        help="supply voltage and its source current, repeatable")
+    parser.add_argument("--trace", action="store_true",
+                        help="also print each reference edge and its timing")
+    args = parser.parse_args(argv)
+
+    crossings = rising_crossings(*read_vector(args.vco))
+    edges = reference_edges(*read_vector(args.ref))
+    window, timing = steady_timing(crossings, edges)
+
+    if args.trace:
+        for edge, offset in zip(*loop_timing(crossings, edges)):
+            print(f"{1e9 * edge:12.4f} ns {1e12 * offset:9.3f} ps")
+    print(f"residual_ps = {residual_ps(crossings, edges):.4f}")
+    print(f"cycles_per_ref = {cycles_per_ref(crossings, edges):.5f}")
+    print(f"timing_ps = {1e12 * timing.mean():.4f}")
+    if args.supply:
+        power = sum(mean_power_mw(read_vector(v), read_vector(i), window[0], window[-1])
+                    for v, i in args.supply)
+        print(f"power_mw = {power:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"loopmeasure: {error}")

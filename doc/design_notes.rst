@@ -1,0 +1,108 @@
+.. ==============================================================================
+.. design_notes.rst  design failures met, with cause and fix
+.. ==============================================================================
+
+=========================
+pinsampler design notes
+=========================
+
+Each note gives a failure met while the first transistor loop was built, its cause and its fix. Figures are from schematic simulation unless a note says otherwise.
+
+1. Oscillator
+=============
+
+1.1 Coil Q of 3
+   The second winding of the pi model was written backwards, so its mutual inductance subtracted. The winding now runs from its inner node to the tank node.
+
+1.2 First tank at 23 GHz
+   A 356 pH coil needs 1.3 to 1.8 pF per side. A fixed differential cap_cmim was added across the tank and the band bank was scaled up.
+
+1.3 Base-bias sink above vce_max
+   The npn that sank the base bias current hung across 1.9 V, and 1.67 V at fast. It was replaced by a diode npn and rppd leg whose current hardly moves with corner, which also holds the 0.45 V base drop at every corner.
+
+1.4 Varactor gate above 1.32 V at fast
+   The top tap of the varactor bias ladder and the gate swing were too high. Gate-to-vss cap_cmim dividers were added and the top tap set to 1.0 V. This caps the usable varactor range, so Kvco is about 330 MHz/V below Vtune 0.6 V and about 50 MHz/V above it, outside the plan's ±15%.
+
+1.5 Band overlap of 4% at tt and 29% at slow
+   The binary bank had unequal steps. Each bit's capacitor is trimmed from a least-squares fit of 1/f² against code.
+
+1.6 Tail current of 6 mA overdrives the tank
+   At 6 mA the tank swing passed 0.4 V per side. The tail is about 4.1 mA at tt.
+
+2. Sampler, pump and filter
+===========================
+
+2.1 Pump offset of -6 uA in hold
+   Switching the output mirror gates to the rails during track left charge that took the hold phase to recover. The pump input is gated instead: the pair gates are parked at vcm in track, so zero input gives zero output.
+
+2.2 Lock point moving with Vtune
+   Output mirrors of L = 0.5 um gave +4 to -2 uA of offset across Vtune 0.2 to 1.0 V. The mirrors are L = 2 um with sg13_hv wide-swing cascodes, leaving about 1 uA.
+
+2.3 Filter leakage of 37 nA at 105 C
+   sg13_lv_nmos drains leak about 2.9 nA per um at slow. The preset switches and the cascodes on vtune are sg13_hv devices, and the filter leaks 0.1 nA.
+
+2.4 Disabled pump leaking into vtune
+   With en low the cascode bias floated and the output PMOS conducted. Both are now pulled off by en.
+
+2.5 Held amplitude below plan
+   The held amplitude is 0.16 V peak against 0.25 V, because more coupling would load the tank further. Gm was raised to 80 uS to keep K_pd at 5.7 uA/rad at tt, and K_pd spreads 4.4 to 7.3 uA/rad over corners.
+
+3. Phase generator
+==================
+
+3.1 Clock pair in forward base-collector bias
+   The follower output sat too close to the data-pair emitters. A 300 ohm shift after each 0.4 mA follower fixed it.
+
+3.2 Driver npn above vce_max
+   Plain followers ahead of the pair left the off transistor above 1.6 V. A 100 ohm common-mode drop above the loads and 1 kohm drops above the follower sinks fixed it.
+
+3.3 Quadrature error of 1.65 degrees
+   The second divider loads I and nothing loads Q. Smaller followers and clock pairs bring it to 0.85 degrees at tt. A biased dummy would give 0.35 degrees, but the top level has no dummy yet.
+
+4. Feedback dividers
+====================
+
+4.1 Divide-by-6 counting by 7 at 4 GHz
+   A three-high output stack behind a reset device stalled the held node. Reset moved to the precharge node, the output stack was cut to two devices and the gate of the feedback logic was made smaller.
+
+4.2 Clock feedthrough above 1.32 V
+   The held outputs of the TSPC stages overshoot to about 1.43 V at tt for a few picoseconds, as the kit's own flip-flop does. This is not yet mended.
+
+5. Reference buffer and helper
+==============================
+
+5.1 Slow reference edge
+   A single-finger 60 um PMOS gave a 43 ps edge. Fingers of at most 2.5 um bring it to 23 ps at tt.
+
+5.2 Replica delay not matching the pfd
+   An inverter chain standing in for the flip-flop's reset-to-output path gave 90 ps against 270 ps. The replica is a real sg13g2_dfrbp_1 re-armed through a delay cell.
+
+5.3 Dead zone of 62.5 ps at fast
+   Without an RC window the gate fell below 63 ps. An rppd and cap_cmim window gives 74 ps at fast and 102 ps at tt.
+
+5.4 First cycle passing whole
+   The replica was unarmed at power-up, so the first pulse passed. en now holds the replica in reset and arms it on its rising edge.
+
+5.5 Charge-sharing kick of the helper pump
+   Each time a switch opens the pump moves 25 to 30 fC whatever the pulse width. This is not yet mended; steering the current to a dummy node while off would remove it.
+
+6. Bias and monitor
+===================
+
+6.1 PTAT core saturating
+   An sg13_hv PMOS mirror at 4/2 um needed 1.6 V of gate drive, leaving the core npn saturated. The mirror is 10/1 um.
+
+6.2 Operating point failing at -40 C
+   The self-heating node of the core npn ran away during gmin stepping together with a latching level shifter. The level shifter is a plain mirror and the PTAT mirrors have 0.2 V of rppd degeneration.
+
+6.3 vtmon high threshold at 0.85 V
+   The inverter after the first stage tripped below the balance point. It is a second gain stage sized against the first stage's mirror, giving 0.948 V.
+
+7. Closed loop
+==============
+
+7.1 Operating point of the whole top level
+   With the sampler pump on and Vtune free, gmin and source stepping fail after minutes, because the pump input floats on the hold capacitors and the bias core's self-heated npn runs away. The loop bench finds the operating point with Vtune held and the pump off, then starts the loop from it with uic.
+
+7.2 Simulation time of the whole loop
+   The top level holds 543 MOS devices of the kit's PSP model, 68 npn13G2 and 87 rppd. Each Newton iteration costs about 10 ms, so 250 ns at 3 ps steps takes over an hour a corner. Half of the MOS devices sit in the pfd and dzpump, built from kit flip-flops.
