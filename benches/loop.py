@@ -160,7 +160,9 @@ def tune(folder, header, netlist):
         measured[band] = frequency(folder, header, netlist, band, 0.6, f"b{band}")
         if step:
             band += step if measured[band] > F_TARGET else -step
-    band = min(measured, key=lambda code: abs(measured[code] - F_TARGET))
+    # The band above the target at 0.6 V puts Vtune where the varactor is steep.
+    above = [code for code in measured if measured[code] >= F_TARGET]
+    band = min(above or measured, key=lambda code: abs(measured[code] - F_TARGET))
 
     points = [(0.6, measured[band])]
     second = 0.4 if measured[band] > F_TARGET else 0.8
@@ -168,6 +170,9 @@ def tune(folder, header, netlist):
     for index in range(1, 3):
         (v1, f1), (v2, f2) = points[-2:]
         vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), VTUNE_LOW, VTUNE_HIGH))
+        if vtune == v2:
+            raise SystemExit(f"loop.py: band {band} does not reach {F_TARGET / 1e9:.3f} GHz within Vtune "
+                             f"{VTUNE_LOW} to {VTUNE_HIGH} V")
         points.append((vtune, frequency(folder, header, netlist, band, vtune, f"b{band}_{index}")))
     (v1, f1), (v2, f2) = points[-2:]
     return band, points[-1][0], (f2 - f1) / (v2 - v1), points[-1][1]

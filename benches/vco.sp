@@ -2,9 +2,9 @@ VCO tuning range, band overlap and npn stress over 16 bands
 * ==============================================================================
 * vco.sp  tuning curves of the oscillator with its tank loads
 * ==============================================================================
-* The ideal current sources stand for the bias block. The VCO source rises with
-* absolute temperature as the bias block's does, because the coil loses Q when
-* hot and a flat current would mistake that for a design fault.
+* The bias block feeds the VCO and its loads, because its tail current rises
+* with temperature to hold the tank amplitude as the coil loses Q. Its unused
+* outputs are left open.
 
 .include spice/vco.spice
 
@@ -29,9 +29,7 @@ Vb1     b1     0      {vdd*(floor(code/2)-2*floor(code/4))}
 Vb2     b2     0      {vdd*(floor(code/4)-2*floor(code/8))}
 Vb3     b3     0      {vdd*floor(code/8)}
 
-Bibvco  vdd25o ib_vco  I = {100u*(temper+273.15)/300.15}
-Ibdiv   vdd25  ib_div  100u
-Ibsspd  vdd    ib_sspd 50u
+Xbias   en ib_vco ib_div ib_div2 ib_drvi ib_drvq ib_sspd ib_dz vdd vdd25 vss bias
 
 * ------------------------------------------------------------------------------
 * Reference through 50 ohm into the reference buffer
