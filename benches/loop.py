@@ -29,9 +29,11 @@ VTUNE_HIGH  = 1.0
 
 # Falling zero crossings of v(tankp)-v(tankn) are the stable lock points,
 # because the pump sources on a positive held voltage and the VCO speeds up.
-# The sampler holds from the falling edge of ck_ref.
+# The sampler holds from the falling edge of its switch clock ckt, which is
+# taken in place of ck_ref so that the start error counts from the real
+# sampling instant and not from two inverter delays ahead of it.
 VCO_SIGNAL    = "v({0}tankn)-v({0}tankp)"
-SAMPLE_SIGNAL = "v(vdd)-v({0}ck_ref)"
+SAMPLE_SIGNAL = "v(vdd)-v({0}xsspd.ckt)"
 FILTER_NODE   = "xtop.xfilter.zero"
 START_KICK    = ".ic v({0}tankp)={{vdd25+0.2}} v({0}tankn)={{vdd25-0.2}}"
 TOP           = "xtop."

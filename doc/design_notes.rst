@@ -106,3 +106,9 @@ Each note gives a failure met while the first transistor loop was built, its cau
 
 7.2 Simulation time of the whole loop
    The top level holds 543 MOS devices of the kit's PSP model, 68 npn13G2 and 87 rppd. Each Newton iteration costs about 10 ms, so 250 ns at 3 ps steps takes over an hour a corner. Half of the MOS devices sit in the pfd and dzpump, built from kit flip-flops.
+
+7.3 Loop bench at slow and fast
+   At slow the top level finds no operating point even with Vtune held, and a start from the oscillator deck's operating point stops at its first time point. At fast the oscillator deck stops 18 ps into its first transient. Both failures name the npn of the bias core. This is not yet mended, so the loop is measured at tt only.
+
+7.4 Band choice of the loop bench
+   Picking the band nearest the target at 0.6 V chose band 3 at slow, which needs Vtune above 1.0 V, where the varactor has almost no gain. The bench takes the nearest band above the target, so Vtune lands below 0.6 V on the steep side.

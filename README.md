@@ -18,7 +18,22 @@ pinsampler is a 9.6 GHz sub-sampling PLL with a CML I/Q phase generator, built a
 
 ## Results
 
-The table gives each figure with the run that made it. Every figure comes from schematic simulation in ngspice 45 with the kit's models; nothing is extracted yet. RESULTS_TABLE
+The figures below come from the schematic netlists (no layout is drawn yet), in the runs named under the table. The limits are the specification's, or the project's own where the plan sets them.
+
+| Figure | tt | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| Lowest VCO frequency (GHz) | 8.861 | 8.430 | 9.331 | at most 9.40 | vco |
+| Highest VCO frequency (GHz) | 10.42 | 9.925 | 10.95 | at least 9.80 | vco |
+| Least band overlap (% of a step) | 65.7 | 35.3 | 102.5 | at least 30 | vco |
+| VCO core power from vdd25 (mW) | 10.96 | 10.39 | 10.62 | | vco |
+| Worst npn Vce in the VCO (V) | 1.37 | 1.37 | 1.51 | at most 1.6 | vco |
+| Helper dead zone (ps) | 101.6 | 140.6 | 74.2 | at least 63 | dzpump |
+| Divide-by-6 start, worst of 8 states (cycles) | 1 | 1 | 1 | at most 3 | tspc_div6 |
+| Quadrature error, no mismatch (deg) | 0.85 | 1.11 | 0.69 | at most 2 | quadrature |
+| Quadrature error, 20 mismatch samples (deg) | not met | | | at most 2 | quadrature |
+LOOP_ROWS
+
+Cold lock, relock, bandwidth, phase margin, jitter and the reference spur need the loop model and the spur bench, which are not built yet; they stand in signoff/pending with every other open item.
 
 ## Commands
 
