@@ -90,7 +90,76 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-RESULTS
+All figures below come from schematic netlists with the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). No block is extracted yet. The loop figures come from the loop bench in the sign-off run started by .ci/run, and the block figures from `signoff sim signoff/pinsampler.toml BENCH` on the same netlists.
+
+The table gives the measured figures against their limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Bench
+   * - lowest VCO frequency (GHz)
+     - 8.861
+     - 8.430
+     - 9.331
+     - at most 9.40
+     - vco
+   * - highest VCO frequency (GHz)
+     - 10.42
+     - 9.925
+     - 10.95
+     - at least 9.80
+     - vco
+   * - least band overlap (% of a step)
+     - 65.7
+     - 35.3
+     - 102.5
+     - at least 30
+     - vco
+   * - Kvco at the band for 9.6 GHz, 0.2 to 1.0 V (MHz/V)
+     - 191
+     - 188
+     - 207
+     -
+     - vco
+   * - VCO core power from vdd25 (mW)
+     - 10.96
+     - 10.39
+     - 10.62
+     -
+     - vco
+   * - worst npn Vce in the VCO (V)
+     - 1.37
+     - 1.37
+     - 1.51
+     - at most 1.6
+     - vco
+   * - helper dead zone (ps)
+     - 101.6
+     - 140.6
+     - 74.2
+     - at least 63
+     - dzpump
+   * - divide-by-6 start, worst of 8 states (cycles)
+     - 1
+     - 1
+     - 1
+     - at most 3
+     - tspc_div6
+   * - quadrature error without mismatch (deg)
+     - 0.85
+     - 1.11
+     - 0.69
+     - at most 2
+     - quadrature
+LOOP_TABLE
+
+The quadrature error under fixed-seed mismatch is not met yet. Its 20 samples read 4 to 78 degrees and four of them find no operating point, which points at the divider under mismatch or at the bench's edge pairing rather than at a real phase error of that size. The reference spur, the loop model's rows and the logic's rows are not measured yet.
 
 5. Lock and relock behaviour
 ============================
@@ -118,4 +187,38 @@ No block is drawn yet, so no area is given. The sspd is the first block to be dr
 8. Verification
 ===============
 
-VERIFICATION
+Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes the locked limits unchanged and adds the project's own rows. Its benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - What it measures
+     - Rows
+   * - vco
+     - deck
+     - 16 bands at Vtune 0.2, 0.6 and 1.0 V with the bias block, the switching sspd and cml_div2 on the tank
+     - vco_low_end, vco_high_end, band_overlap, vco_breakdown
+   * - loop
+     - command
+     - band search and Vtune at the corner, the top level's operating point with Vtune held, then 250 ns of the whole transistor loop with the sampler pump on
+     - lock_typical, lock_corners, lock_count, power, model_agreement
+   * - dzpump
+     - deck
+     - pfd and dzpump from refbuf edges, offset swept by bisection on both signs
+     - deadzone
+   * - tspc_div6
+     - deck
+     - cml2cmos and tspc_div6 started from each of the 8 states, loaded by tspc_div4 and a pfd input
+     - div6_start, div6_ratio
+   * - quadrature
+     - deck
+     - VCO, bias, sspd, both dividers and both drivers into four clock trees, at the corners and in 20 mismatch samples
+     - quadrature_corners, quadrature_mismatch
+
+The planted fault tests/faults/no_deadzone_delay.patch ties the dead-zone gates to the undelayed pulses. It must fail the deadzone row, and it does.
+
+The measurement code of the loop bench (benches/loopmeasure.py) has 37 pytest cases with known answers: a sine at exactly 24 fref, a known timing modulation, signals at 12 and 48 fref, inverted signals and swapped edges, unequal values in both orders, and missing, empty or garbled input, which must fail.
+
+Every open row and every part not built yet stands in signoff/pending with its reason. The block benches have not been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply), except the bias block's own development deck.

@@ -79,7 +79,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - A 300 ns transistor loop costs about 15 minutes a corner, and a fault on that row reruns it at every corner.
      - degrades CI margin
      - The loop runs 250 ns from a 30 ps error, faults aim at short benches, and each bench prints its CPU time.
-     - cpu_s of the loop bench and the CI wall time
+     - cpu_s of the loop bench and the CI wall time; the loop takes about an hour a corner, so the finding stands open as loop_cpu_time on the pending list
      - yes
 
 2. Second review of the plan

@@ -29,7 +29,7 @@ def main():
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
     upper.plot(time_ns, timing - settled, ".-", markersize=3)
     upper.axhspan(-5, 5, color="0.9")
-    upper.set_ylabel("timing error (ps)")
+    upper.set_ylabel("timing error (ps)\nwrapped to one VCO period")
     upper.set_title(args.title)
     lower.plot(time_ns, data["vtune_v"], ".-", markersize=3, color="C1")
     lower.set_ylabel("Vtune (V)")
