@@ -157,14 +157,37 @@ The table gives the measured figures against their limits.
      - 0.69
      - at most 2
      - quadrature
-LOOP_TABLE
+   * - loop settled timing error, last 20 reference cycles (ps)
+     - 0.25
+     - not measured
+     - not measured
+     - at most 5
+     - loop
+   * - VCO cycles per reference cycle
+     - 23.9999
+     - not measured
+     - not measured
+     - 23.99 to 24.01
+     - loop
+   * - power of both supplies with output drive (mW)
+     - 51.9
+     -
+     -
+     - at most 120
+     - loop
 
 The quadrature error under fixed-seed mismatch is not met yet. Its 20 samples read 4 to 78 degrees and four of them find no operating point, which points at the divider under mismatch or at the bench's edge pairing rather than at a real phase error of that size. The reference spur, the loop model's rows and the logic's rows are not measured yet.
 
 5. Lock and relock behaviour
 ============================
 
-LOCK_TEXT
+The whole transistor loop locks at tt. The loop bench finds band 7 by a binary search at Vtune 0.6 V and sets Vtune by secant steps on the VCO with its tank loads. It then solves the top level's operating point with Vtune held by a source and the sampler pump off, and starts the loop from that point with the pump on, the reference through 50 ohm with 100 ps edges and each output into its clock tree. The first sampling edge is placed 30 ps behind a falling zero crossing of the tank. Measured against the settled timing, the start error is 11 ps, because the sampler holds its zero about 19 ps after the mid-swing of its switch clock, where that edge is timed. The start from the held operating point throws Vtune to 0.8 V within the first 4 ns, so the loop slips two VCO cycles before it settles (the plot wraps the timing to one VCO period). After 250 ns the timing varies by 0.25 ps about its mean over the last 20 reference cycles, the VCO runs 23.9999 cycles per reference cycle, Vtune settles at 0.536 V and both supplies draw 51.9 mW. The run took 55 minutes of CPU on one thread. This is a noiseless transient, so the residual is no random jitter.
+
+The figure below shows the lock transient of that run (doc/plots/plot_lock.py on its lock.csv).
+
+.. image:: plots/lock_transient.png
+
+At slow the top level finds no operating point, and at fast the first transient of the band search stops, both at the npn of the bias core, so the loop is not yet measured at those corners.
 
 Cold lock, relock from standby, bandwidth, phase margin and jitter are figures of the edge-by-edge loop model, which is not built yet. They stand on the pending list.
 

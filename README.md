@@ -31,7 +31,15 @@ The figures below come from the schematic netlists (no layout is drawn yet), in 
 | Divide-by-6 start, worst of 8 states (cycles) | 1 | 1 | 1 | at most 3 | tspc_div6 |
 | Quadrature error, no mismatch (deg) | 0.85 | 1.11 | 0.69 | at most 2 | quadrature |
 | Quadrature error, 20 mismatch samples (deg) | not met | | | at most 2 | quadrature |
-LOOP_ROWS
+| Loop settled timing error, last 20 reference cycles (ps) | 0.25 | not measured | not measured | at most 5 | loop |
+| VCO cycles per reference cycle, last 20 cycles | 23.9999 | not measured | not measured | 23.99 to 24.01 | loop |
+| Power, both supplies with output drive (mW) | 51.9 | | | at most 120 | loop |
+
+The VCO, dzpump, tspc_div6 and quadrature figures come from `signoff sim signoff/pinsampler.toml BENCH` (all three corners); the loop figures from the loop bench in the `signoff run` that `.ci/run` starts. That loop run picked band 7, started 11 ps from its settled timing with Vtune at 0.441 V, slipped two VCO cycles while Vtune recovered from the start, settled at 0.536 V and took 55 minutes of CPU. At slow and fast the loop bench stops before the loop runs (see signoff/pending), so those corners are not measured.
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+![VCO tuning curves at tt](doc/plots/tuning_curves.png)
 
 Cold lock, relock, bandwidth, phase margin, jitter and the reference spur need the loop model and the spur bench, which are not built yet; they stand in signoff/pending with every other open item.
 
