@@ -143,15 +143,20 @@ def run(folder, name, header, netlist, body, stop, saves, before="", uic=False):
 # Band and Vtune for the target
 # ------------------------------------------------------------------------------
 
+def mean_frequency(crossings, after, where):
+    """Mean frequency of the rising crossings after a time, which must hold ten or more."""
+    steady = crossings[crossings > after]
+    if steady.size < 10:
+        raise SystemExit(f"loop.py: the VCO does not oscillate in {where}")
+    return (steady.size - 1) / (steady[-1] - steady[0])
+
+
 def frequency(folder, header, netlist, band, vtune, tag):
     body = oscillator(band, vtune, 0.0)
     signal = VCO_SIGNAL.format("")
     columns = run(folder, f"tune_{tag}", header, netlist, body, T_TUNE, [signal])
     crossings = loopmeasure.rising_crossings(*columns[signal])
-    crossings = crossings[crossings > T_TUNE / 3]
-    if crossings.size < 10:
-        raise SystemExit(f"loop.py: the VCO does not oscillate in band {band} at {vtune:.3f} V")
-    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+    return mean_frequency(crossings, T_TUNE / 3, f"band {band} at {vtune:.3f} V")
 
 
 def tune(folder, header, netlist):
@@ -219,10 +224,7 @@ def settle_start(folder, header, netlist, band, vtune, kvco, start):
         body = top(band, vtune, REF_START, sspd_on=False, start=start)
         columns = run(folder, f"phase{attempt}", header, netlist, body, T_PHASE, [vco, sample], uic=True)
         crossings = loopmeasure.rising_crossings(*columns[vco])
-        steady = crossings[crossings > REF_START - 1e-9]
-        if steady.size < 10:
-            raise SystemExit(f"loop.py: the VCO of the top level does not run in phase{attempt}")
-        f_top = (steady.size - 1) / (steady[-1] - steady[0])
+        f_top = mean_frequency(crossings, REF_START - 1e-9, f"the top level's phase{attempt}")
         if attempt == 0:
             vtune = float(np.clip(vtune + (F_TARGET - f_top) / kvco, VTUNE_LOW, VTUNE_HIGH))
     edges, timing = loopmeasure.loop_timing(crossings, loopmeasure.reference_edges(*columns[sample]))
