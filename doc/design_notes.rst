@@ -105,7 +105,7 @@ Each note gives a failure met while the first transistor loop was built, its cau
    With the sampler pump on and Vtune free, gmin and source stepping fail after minutes, because the pump input floats on the hold capacitors and the bias core's self-heated npn runs away. The loop bench finds the operating point with Vtune held and the pump off, then starts the loop from it with uic.
 
 7.2 Simulation time of the whole loop
-   The top level holds 543 MOS devices of the kit's PSP model, 68 npn13G2 and 87 rppd. Each Newton iteration costs about 10 ms, so 250 ns at 3 ps steps takes over an hour a corner. Half of the MOS devices sit in the pfd and dzpump, built from kit flip-flops.
+   The top level holds 543 MOS devices of the kit's PSP model, 68 npn13G2 and 87 rppd. Each Newton iteration costs about 10 ms, so 250 ns at 3 ps steps took 55 minutes of CPU at tt in the sign-off run. Half of the MOS devices sit in the pfd and dzpump, built from kit flip-flops.
 
 7.3 Loop bench at slow and fast
    At slow the top level finds no operating point even with Vtune held, and a start from the oscillator deck's operating point stops at its first time point. At fast the oscillator deck stops 18 ps into its first transient. Both failures name the npn of the bias core. This is not yet mended, so the loop is measured at tt only.
