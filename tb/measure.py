@@ -1,0 +1,96 @@
+# ==============================================================================
+# measure.py  cold lock, relock and band choice at one corner
+# ==============================================================================
+
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT, ROOT / "tb"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import cocotb  # noqa: E402
+
+from harness import PS, Harness, settle_time  # noqa: E402
+from model.loop import Loop, Parameters  # noqa: E402
+
+US      = 1e-6
+SETTLED = 5 * PS
+STANDBY = 100 * US
+LIMIT   = 60 * US
+AFTER   = 5 * US
+
+
+def micro(seconds):
+    return None if seconds is None else round(seconds / US, 4)
+
+
+async def cold_start(dut, params, fref):
+    """Reset, search and lock; the harness and the cold lock time, or None if never settled."""
+    harness = Harness(dut)
+    await harness.assert_reset()
+    harness.source = Loop(params, fref, start_time_s=harness.now())
+    await harness.run(50e-9)
+    harness.release()
+    await harness.run(LIMIT, until=lambda: int(dut.locked.value) == 1)
+    await harness.run(AFTER)
+    record = harness.record
+    settle = settle_time(record.times, record.errors, SETTLED)
+    return harness, None if settle is None else settle - harness.release_time
+
+
+def summary(harness, fref, cold):
+    record, dut = harness.record, harness.dut
+    tail = record.vtune[-100:]
+    return {
+        "fref_hz":      fref,
+        "search_band":  record.searches[-1] if record.searches else None,
+        "band":         int(dut.band.value),
+        "vtune_v":      round(sum(tail) / len(tail), 5),
+        "locked":       int(dut.locked.value) == 1,
+        "cal_fail":     int(dut.cal_fail.value) == 1,
+        "cold_lock_us": micro(cold),
+    }
+
+
+@cocotb.test()
+async def measure(dut):
+    params = Parameters.load(os.environ["LOGIC_PARAMS"])
+    case = os.environ["LOGIC_CASE"]
+    frefs = [float(value) for value in os.environ.get("LOGIC_FREFS", "400e6").split(",")]
+    result = {"case": case, "params": os.environ["LOGIC_PARAMS"], "corner": params.corner,
+              "temp_c": params.temp_c}
+
+    if case == "cold_lock":
+        harness, cold = await cold_start(dut, params, frefs[0])
+        result.update(summary(harness, frefs[0], cold))
+
+    elif case == "relock":
+        harness, cold = await cold_start(dut, params, frefs[0])
+        result.update(summary(harness, frefs[0], cold))
+        dut.standby.value = 1
+        await harness.run(STANDBY)
+        dut.standby.value = 0
+        end = harness.now()
+        await harness.run(AFTER)
+        record = harness.record
+        first = next(i for i, time in enumerate(record.times) if time >= end)
+        settle = settle_time(record.times[first:], record.errors[first:], SETTLED)
+        result["standby_us"] = micro(STANDBY)
+        result["relock_us"] = micro(None if settle is None else settle - end)
+        result["locked_after_wake"] = int(dut.locked.value) == 1
+
+    elif case == "bands":
+        result["bands"] = []
+        for fref in frefs:
+            harness, cold = await cold_start(dut, params, fref)
+            result["bands"].append(summary(harness, fref, cold))
+            harness.stop()
+
+    else:
+        raise ValueError(f"unknown case {case}")
+
+    Path(os.environ["LOGIC_JSON"]).write_text(json.dumps(result, indent=1) + "\n")
