@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py  loop model fitted at the corner, run with the RTL
+# ==============================================================================
+
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
+
+from measure import AFTER, LIMIT  # noqa: E402
+from model.fit import SimulationError, fit_corner  # noqa: E402
+from model.linear import loop_margins, worst  # noqa: E402
+
+HARNESS = ROOT / "tb" / "run.py"
+F_LOCK  = 400e6
+FREFS   = (392e6, 404e6, 408e6)
+
+
+# ------------------------------------------------------------------------------
+# Logic harness
+# ------------------------------------------------------------------------------
+
+def harness(params, case, folder, extra=()):
+    """Run the RTL around the model for one case and return its JSON result."""
+    out = folder / f"{case}.json"
+    out.unlink(missing_ok=True)
+    log = folder / f"{case}.log"
+    command = [sys.executable, str(HARNESS), "--params", str(params), "--case", case, "--json", str(out),
+               *extra]
+    with open(log, "w") as stream:
+        done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise SimulationError(f"the logic harness failed in case {case} (exit {done.returncode}, see {log})")
+    try:
+        return json.loads(out.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SimulationError(f"the logic harness left no readable result for case {case}: {error}") from None
+
+
+def figure(result, name):
+    """A time from the harness, or None where the loop never settled within the run."""
+    if not isinstance(result, dict) or name not in result:
+        raise SimulationError(f"the logic harness gave no {name}")
+    value = result[name]
+    if value is None:
+        return None
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise SimulationError(f"the logic harness gave {name} = {value!r}")
+    return float(value)
+
+
+def longest(times, run_s):
+    """Worst of the settling times in us, an unsettled run counting as its whole length run_s."""
+    if not times:
+        raise SimulationError("no settling time")
+    return max(run_s * 1e6 if value is None else value for value in times)
+
+
+def band_rows(result):
+    """The rows of the bands case, one cold start at each reference frequency."""
+    rows = result.get("bands") if isinstance(result, dict) else None
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, dict) for row in rows):
+        raise SimulationError("the logic harness gave no bands")
+    return rows
+
+
+def operating_point(row):
+    """(fref, band, Vtune, locked) of one cold start."""
+    try:
+        fref = float(row["fref_hz"])
+        band = int(row["band"])
+        vtune = float(row["vtune_v"])
+        locked = bool(row["locked"]) and not row.get("cal_fail", False)
+    except (KeyError, TypeError, ValueError):
+        raise SimulationError(f"unreadable cold start {row!r}") from None
+    if not (math.isfinite(fref) and math.isfinite(vtune) and 0 <= band < 16):
+        raise SimulationError(f"cold start out of range {row!r}")
+    return fref, band, vtune, locked
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"model.py: {', '.join(missing)} not set; run it through signoff")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]))
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def main():
+    header, netlist, folder = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    temp = os.environ.get("SIGNOFF_TEMP", "27")
+
+    params = fit_corner(header, netlist, folder / "fit", report=lambda line: print(f"fit: {line}"))
+    run = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
+    params.generated_by = (f"benches/model.py under signoff sim signoff/pinsampler.toml model "
+                           f"--corner {corner}, temperature {temp} C, run folder {run}")
+    path = folder / "params.json"
+    params.save(path)
+
+    kvco = params.kvco(8, params.preset_v)
+    if not params.lock_phases(1.0 if kvco >= 0 else -1.0).size:
+        print("note: the fitted detector has no stable lock point, so the loop cannot lock")
+
+    # The relock case starts with a cold lock at 400 MHz, and every row of the
+    # bands case is a cold lock of its own, so no separate cold lock is run.
+    relock_run = harness(path, "relock", folder, ["--fref", f"{F_LOCK:.6e}"])
+    bands_run = harness(path, "bands", folder, [item for fref in FREFS for item in ("--fref", f"{fref:.6e}")])
+    starts = [relock_run] + band_rows(bands_run)
+    colds = [figure(start, "cold_lock_us") for start in starts]
+    points = [operating_point(start) for start in starts]
+    relock = figure(relock_run, "relock_us")
+
+    cold = longest(colds, LIMIT + AFTER)
+    if None in colds:
+        print(f"note: {colds.count(None)} of {len(colds)} cold starts did not settle within 5 ps, "
+              f"so cold_lock_us is the length of the run")
+    if relock is None:
+        print("note: the relock run did not settle within 5 ps, so relock_us is the length of the run")
+    relock = longest([relock], AFTER)
+
+    rows, unlocked = [], []
+    for (fref, band, vtune, locked), start in zip(points, colds):
+        try:
+            row = loop_margins(params, fref, band, vtune) if locked else None
+        except ValueError:
+            row = None
+        if row is None:
+            unlocked.append(fref)
+            print(f"point: fref {fref / 1e6:.1f} MHz, band {band}, Vtune {vtune:.3f} V, not locked")
+            continue
+        rows.append(row)
+        print(f"point: fref {row.fref_hz / 1e6:.1f} MHz, band {row.band}, Vtune {row.vtune_v:.3f} V, "
+              f"Kvco {row.kvco_hz_per_v / 1e6:.0f} MHz/V, K_pd {row.kpd_a_per_rad * 1e6:.2f} uA/rad, "
+              f"C2 {row.c2_f * 1e12:.2f} pF, crossover {row.crossover_hz / 1e6:.2f} MHz, "
+              f"bandwidth {row.bandwidth_hz / 1e6:.2f} MHz, margin {row.phase_margin_deg:.1f} deg, "
+              f"cold lock {'none' if start is None else f'{start:.2f} us'}")
+
+    source = f"model fitted at {corner}, {temp} C, with the RTL"
+    print(f"cold_lock_us = {cold:.3f}")
+    print(f"relock_us = {relock:.3f}")
+    if unlocked:
+        print("note: bw_min_mhz, bw_max_mhz, pm_min_deg not printed, the loop did not lock at "
+              + ", ".join(f"{fref / 1e6:.1f}" for fref in unlocked) + " MHz")
+    else:
+        low, high, margin = worst(rows)
+        print(f"bw_min_mhz = {low.bandwidth_hz / 1e6:.3f}")
+        print(f"bw_max_mhz = {high.bandwidth_hz / 1e6:.3f}")
+        print(f"pm_min_deg = {margin.phase_margin_deg:.2f}")
+    print(f"source: cold_lock_us (worst of {len(colds)} reference frequencies), relock_us (400 MHz) "
+          f"from the {source}")
+    print(f"source: bw_min_mhz, bw_max_mhz, pm_min_deg from the linear loop of the {source}, "
+          f"over {len(starts)} reference frequencies from {min(FREFS) / 1e6:.0f} to {max(FREFS) / 1e6:.0f} MHz, "
+          f"each in the band and at the Vtune where the RTL settled it")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"model.py: {error}")
