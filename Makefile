@@ -41,8 +41,18 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	@touch $@
 
+# The whole loop on transistors, which the sign-off replaces by two shorter runs
 loop: setup netlist
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/pinsampler.toml loop --corner tt
+	PINSAMPLER_LOOP=whole PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    signoff sim signoff/pinsampler.toml loop --corner tt -j 1 --out build/sim/loop_whole_tt
+
+.PHONY: loop-corners
+loop-corners: setup netlist
+	for corner in slow fast; do \
+	    PINSAMPLER_LOOP=whole PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	        signoff sim signoff/pinsampler.toml loop --corner $$corner -j 1 --out build/sim/loop_whole_$$corner \
+	        || exit 1; \
+	done
 
 test: setup netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m pytest -q tests

@@ -19,21 +19,23 @@ Vdd_s    vdd_s    0  {vdd}
 * en is high for DC analyses and starts the bias at 1 us in transient
 Ven_b  en_b  0  dc {vdd}  pwl(0 0  1u 0  1.1u {vdd}  150u {vdd}  150.1u 0)
 
-Xbias  en_b ib_vco ib_div1 ib_div2 ib_drvi ib_drvq ib_sspd ib_dz vdd_b vdd25_b 0  bias
+Xbias  en_b ib_vco ib_div1 ib_div2 ib_drvi ib_drvq ib_sspd ib_dz ib_dummy vdd_b vdd25_b 0  bias
 
 Vm_vco   ib_vco   d_vco   0
 Vm_div2  ib_div2  d_div2  0
 Vm_drvi  ib_drvi  d_drvi  0
 Vm_drvq  ib_drvq  d_drvq  0
+Vm_dum   ib_dummy d_dum    0
 Vm_sspd  ib_sspd  d_sspd  0
 XQvco   d_vco   d_vco   0 0  npn13G2 Nx=1
-XQdiv2  d_div2  d_div2  0 0  npn13G2 Nx=1
-XQdrvi  d_drvi  d_drvi  0 0  npn13G2 Nx=1
-XQdrvq  d_drvq  d_drvq  0 0  npn13G2 Nx=1
+XMdiv2  d_div2  d_div2  0 0  sg13_hv_nmos w=8u l=0.5u ng=1 m=1
+XMdrvi  d_drvi  d_drvi  0 0  sg13_hv_nmos w=5u l=0.5u ng=1 m=1
+XMdrvq  d_drvq  d_drvq  0 0  sg13_hv_nmos w=5u l=0.5u ng=1 m=1
+XMdum   d_dum   d_dum   0 0  sg13_hv_nmos w=8u l=0.5u ng=1 m=1
 XMsspd  d_sspd  d_sspd  0 0  sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 
 * ib_div1 and ib_dz drive swept sources for compliance, and diode voltages otherwise
-Vsw25  ib_div1  0  0.85
+Vsw25  ib_div1  0  0.95
 Vsw12  ib_dz    0  0.55
 
 * ------------------------------------------------------------------------------
@@ -60,6 +62,7 @@ Xmon2   vts  vdd_s lows highs vdd_s 0  vtmon
 .options method=trap
 
 .control
+set num_threads=1
 set wr_singlescale
 * ---------------- bias operating point ----------------
 op
@@ -68,10 +71,11 @@ let i_div1 = i(vsw25)*1e6
 let i_div2 = i(vm_div2)*1e6
 let i_drvi = i(vm_drvi)*1e6
 let i_drvq = i(vm_drvq)*1e6
+let i_dum  = i(vm_dum)*1e6
 let i_sspd = i(vm_sspd)*1e6
 let i_dz   = i(vsw12)*1e6
 let p_supply = -i(vdd_b)*v(vdd_b) - i(vdd25_b)*v(vdd25_b)
-let i_out25  = i(vm_vco) + i(vsw25) + i(vm_div2) + i(vm_drvi) + i(vm_drvq)
+let i_out25  = i(vm_vco) + i(vsw25) + i(vm_div2) + i(vm_drvi) + i(vm_drvq) + i(vm_dum)
 let i_out12  = i(vm_sspd) + i(vsw12)
 let p_all    = p_supply*1e3
 let p_own    = (p_supply - i_out25*v(vdd25_b) - i_out12*v(vdd_b))*1e3
@@ -82,6 +86,7 @@ echo "ib_div1_ua = $&i_div1"
 echo "ib_div2_ua = $&i_div2"
 echo "ib_drvi_ua = $&i_drvi"
 echo "ib_drvq_ua = $&i_drvq"
+echo "ib_dummy_ua = $&i_dum"
 echo "ib_sspd_ua = $&i_sspd"
 echo "ib_dz_ua = $&i_dz"
 echo "pin_npn_v = $&pin_vco"
@@ -92,10 +97,14 @@ let vce_q1 = v(xbias.qb)
 let vce_q2 = v(xbias.c2)-v(xbias.e2)
 let vbc_q2 = v(xbias.qb)-v(xbias.c2)
 let vce_q4 = v(xbias.d1)-v(xbias.qb)
+let vce_q5 = v(xbias.nc)-v(xbias.ec)
+let vbc_q5 = v(xbias.dx)-v(xbias.nc)
 echo "vce_q1_v = $&vce_q1"
 echo "vce_q2_v = $&vce_q2"
 echo "vbc_q2_v = $&vbc_q2"
 echo "vce_q4_v = $&vce_q4"
+echo "vce_q5_v = $&vce_q5"
+echo "vbc_q5_v = $&vbc_q5"
 
 * ---------------- currents against temperature ----------------
 * swept downward from the hot end, because the cold-end operating point alone
@@ -107,6 +116,15 @@ meas dc ivco_105  find i(vm_vco)  at=105
 meas dc isspd_m40 find i(vm_sspd) at=-40
 meas dc isspd_25  find i(vm_sspd) at=25
 meas dc isspd_105 find i(vm_sspd) at=105
+* the CML outputs sum a PTAT and a Vbe/R share, so they stay flat
+meas dc idiv2_m40 find i(vm_div2) at=-40
+meas dc idiv2_25  find i(vm_div2) at=25
+meas dc idiv2_105 find i(vm_div2) at=105
+let cml_spread_pct = 100 * (vecmax(i(vm_div2)) - vecmin(i(vm_div2))) / idiv2_25
+echo "cml_spread_pct = $&cml_spread_pct"
+let vbc5t = v(xbias.dx)-v(xbias.nc)
+let vbc5max = vecmax(vbc5t)
+echo "vbc_q5_max_over_temp_v = $&vbc5max"
 let vce2t = v(xbias.c2)-v(xbias.e2)
 let vbc2t = v(xbias.qb)-v(xbias.c2)
 let vce2min = vecmin(vce2t)

@@ -134,7 +134,8 @@ echo "p_drvq_mw = $&p_drvq"
 * Worst Vce and base-collector bias of every npn
 * ------------------------------------------------------------------------------
 * Each instance lists its npn as collector, base and emitter nets. Port nets
-* are the bench's own names, so they are set per instance.
+* are the bench's own names, so they are set per instance, and repeated
+* instances share their nets.
 let vce_max = -10
 let vbc_max = -10
 let inst = 1
@@ -153,34 +154,30 @@ while inst <= 5
   end
   if inst = 4
     set x = xdrvi
-    set ports = ( ip in out_i out_ib ib_drvi en vdd_drvi vdd_drvi )
+    set ports = ( ip in out_i out_ib ib_drvi en vdd_drvi vss )
   end
   if inst = 5
     set x = xdrvq
-    set ports = ( qp qn out_q out_qb ib_drvq en vdd_drvq vdd_drvq )
+    set ports = ( qp qn out_q out_qb ib_drvq en vdd_drvq vss )
   end
+  set p1 = $ports[1]
+  set p2 = $ports[2]
+  set p3 = $ports[3]
+  set p4 = $ports[4]
+  set p5 = $ports[5]
+  set p6 = $ports[6]
+  set p7 = $ports[7]
+  set p8 = $ports[8]
   if inst <= 3
-    set ckp = $ports[1]
-    set ckn = $ports[2]
-    set ip = $ports[3]
-    set in = $ports[4]
-    set qp = $ports[5]
-    set qn = $ports[6]
-    set ib = $ports[7]
-    set vp = $ports[8]
-    set cs = ( $ib $vp {$x}.sinkp $vp {$x}.sinkn {$x}.tailm {$x}.trackm {$x}.holdm $in $ip $in $ip {$x}.tails {$x}.tracks {$x}.holds $qn $qp $qn $qp )
-    set bs = ( $ib $ckp $ib $ckn $ib $ib {$x}.clkp {$x}.clkn $qn $qp $ip $in $ib {$x}.clkn {$x}.clkp $ip $in $qp $qn )
-    set es = ( vss {$x}.folp vss {$x}.foln vss vss {$x}.tailm {$x}.tailm {$x}.trackm {$x}.trackm {$x}.holdm {$x}.holdm vss {$x}.tails {$x}.tails {$x}.tracks {$x}.tracks {$x}.holds {$x}.holds )
-    let count = 19
+    set cs = ( $p8 $p8 {$x}.vd {$x}.trackm {$x}.holdm $p4 $p3 $p4 $p3 {$x}.tracks {$x}.holds $p6 $p5 $p6 $p5 )
+    set bs = ( $p1 $p2 {$x}.vd {$x}.clkp {$x}.clkn $p6 $p5 $p3 $p4 {$x}.clkn {$x}.clkp $p3 $p4 $p5 $p6 )
+    set es = ( {$x}.folp {$x}.foln vss {$x}.tailm {$x}.tailm {$x}.trackm {$x}.trackm {$x}.holdm {$x}.holdm {$x}.tails {$x}.tails {$x}.tracks {$x}.tracks {$x}.holds {$x}.holds )
+    let count = 15
   else
-    set inp = $ports[1]
-    set inn = $ports[2]
-    set ib = $ports[5]
-    set vp = $ports[7]
-    set cs = ( $ib $vp {$x}.sinkp $vp {$x}.sinkn {$x}.tail {$x}.coln {$x}.colp )
-    set bs = ( $ib $inp $ib $inn $ib $ib {$x}.folp {$x}.foln )
-    set es = ( vss {$x}.folp vss {$x}.foln vss vss {$x}.tail {$x}.tail )
-    let count = 8
+    set cs = ( $p7 $p7 {$x}.vdio {$x}.coln {$x}.colp )
+    set bs = ( $p1 $p2 {$x}.vdio {$x}.basp {$x}.basn )
+    set es = ( {$x}.folp {$x}.foln vss {$x}.tail {$x}.tail )
+    let count = 5
   end
   let k = 1
   while k <= count
@@ -189,6 +186,8 @@ while inst <= 5
     set e = $es[$&k]
     let dce = v($c) - v($e)
     let dbc = v($b) - v($c)
+    let vce = 99
+    let vbc = 99
     meas tran vce max dce from=2n to=5n
     meas tran vbc max dbc from=2n to=5n
     let vce_max = (vce_max + vce + abs(vce_max - vce)) / 2

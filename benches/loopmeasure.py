@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-WINDOW_CYCLES = 20
+WINDOW_CYCLES    = 20
+MIN_START_ERROR  = 5e-12
 
 
 # ------------------------------------------------------------------------------
@@ -72,8 +73,16 @@ def vco_phase(crossings, times):
     return np.interp(times, crossings, np.arange(crossings.size))
 
 
+def cycles_between(crossings, start, stop):
+    """VCO cycles, with fractions, between two times inside the crossing record."""
+    if crossings.size < 2 or not crossings[0] <= start < stop <= crossings[-1]:
+        raise ValueError(f"{start:.6g} to {stop:.6g} s is not inside the VCO record")
+    phase = vco_phase(crossings, np.array([start, stop]))
+    return phase[1] - phase[0]
+
+
 # ------------------------------------------------------------------------------
-# Loop figures
+# Timing of the reference against the VCO
 # ------------------------------------------------------------------------------
 
 def loop_timing(crossings, edges):
@@ -88,8 +97,20 @@ def loop_timing(crossings, edges):
     return edges, edges - crossings[nearest]
 
 
+def timing_series(crossings, edges):
+    """Timing of every timed edge, unwrapped by the median VCO period.
+
+    A loop that locks half a VCO period away from the rising crossings sits
+    on the wrap, so its timing must not read as jumps of a whole period.
+    """
+    if crossings.size < 2:
+        raise ValueError(f"{crossings.size} VCO rising crossings, need at least 2")
+    edges, timing = loop_timing(crossings, edges)
+    return edges, np.unwrap(timing, period=np.median(np.diff(crossings)))
+
+
 def lock_window(crossings, edges):
-    """The last WINDOW_CYCLES + 1 timed reference edges and their timing."""
+    """The last WINDOW_CYCLES + 1 timed reference edges and their raw timing."""
     if crossings.size < 2:
         raise ValueError(f"{crossings.size} VCO rising crossings, need at least 2")
     edges, timing = loop_timing(crossings, edges)
@@ -99,29 +120,106 @@ def lock_window(crossings, edges):
     return edges[-WINDOW_CYCLES - 1:], timing[-WINDOW_CYCLES - 1:]
 
 
-def cycles_per_ref(crossings, edges):
-    """VCO cycles per reference cycle over the last WINDOW_CYCLES cycles."""
-    window, _ = lock_window(crossings, edges)
-    phase = vco_phase(crossings, window[[0, -1]])
-    return (phase[1] - phase[0]) / WINDOW_CYCLES
-
-
 def steady_timing(crossings, edges):
-    """Timing over the lock window, unwrapped by the mean VCO period.
-
-    A loop that locks half a VCO period away from the rising crossings sits
-    on the wrap, so its timing must not read as jumps of a whole period.
-    """
+    """Timing over the lock window, unwrapped by the mean VCO period."""
     window, timing = lock_window(crossings, edges)
     period = (window[-1] - window[0]) / (WINDOW_CYCLES * cycles_per_ref(crossings, edges))
     return window, np.unwrap(timing, period=period)
 
 
-def residual_ps(crossings, edges):
-    """Largest deviation of the timing from its mean over the lock window, in ps."""
-    _, timing = steady_timing(crossings, edges)
-    return 1e12 * np.max(np.abs(timing - timing.mean()))
+# ------------------------------------------------------------------------------
+# Lock figures
+# ------------------------------------------------------------------------------
 
+def cycles_per_ref(crossings, edges):
+    """VCO cycles per reference cycle over the last WINDOW_CYCLES cycles."""
+    window, _ = lock_window(crossings, edges)
+    return cycles_between(crossings, window[0], window[-1]) / WINDOW_CYCLES
+
+
+def drift_ps_per_cycle(crossings, edges):
+    """Slope of a straight line fitted to the settled timing, in ps per reference cycle.
+
+    A VCO that runs fast of 24 fref makes the timing grow, so the sign is
+    kept. The count over the window cannot see an offset of a few MHz, and
+    neither can a deviation taken about the window's own mean, which halves
+    a ramp.
+    """
+    _, timing = steady_timing(crossings, edges)
+    slope, _ = np.polyfit(np.arange(timing.size), timing, 1)
+    return 1e12 * slope
+
+
+def residual_ps(crossings, edges, lock_timing=None):
+    """Largest deviation of the timing over the lock window from the lock timing, in ps.
+
+    Without a lock timing the deviation is taken from the timing at the last
+    edge of the window, where a settled loop rests.
+    """
+    _, timing = steady_timing(crossings, edges)
+    if lock_timing is None:
+        lock_timing = timing[-1]
+    else:
+        period = 1 / (cycles_per_ref(crossings, edges) * reference_rate(edges))
+        lock_timing = timing[-1] + np.remainder(lock_timing - timing[-1] + period / 2, period) - period / 2
+    return 1e12 * np.max(np.abs(timing - lock_timing))
+
+
+def reference_rate(edges):
+    """Mean reference frequency over the lock window."""
+    window = edges[-WINDOW_CYCLES - 1:]
+    return WINDOW_CYCLES / (window[-1] - window[0])
+
+
+def correction_pct(start_error, end_error):
+    """Share of the start error taken out, in percent; negative when the error grew."""
+    if abs(start_error) < MIN_START_ERROR:
+        raise ValueError(f"start error {1e12 * start_error:.2f} ps is too small to judge a correction")
+    return 100 * (1 - end_error / start_error)
+
+
+def model_error_pct(run_errors, model_errors, start_error):
+    """Largest difference between two timing-error trajectories, in percent of the start error.
+
+    Both trajectories hold the timing error against the lock point at the
+    same reference edges.
+    """
+    run_errors, model_errors = np.asarray(run_errors, float), np.asarray(model_errors, float)
+    if run_errors.shape != model_errors.shape or run_errors.size == 0:
+        raise ValueError(f"trajectories of {run_errors.size} and {model_errors.size} edges")
+    if not np.all(np.isfinite(model_errors)) or not np.all(np.isfinite(run_errors)):
+        raise ValueError("a trajectory holds a non-finite timing error")
+    if abs(start_error) < MIN_START_ERROR:
+        raise ValueError(f"start error {1e12 * start_error:.2f} ps is too small to compare")
+    return 100 * np.max(np.abs(model_errors - run_errors)) / abs(start_error)
+
+
+def detector_zero(timing, charge, period):
+    """Lock point and slope of the detector from pump charge against sampling timing.
+
+    A sine of the VCO period with an offset is fitted to the charge of each
+    reference cycle. The stable lock point is its zero where the charge
+    falls as the timing grows, because a late reference must lower Vtune.
+    Returns the lock timing, wrapped into half a period either side of zero,
+    and the magnitude of the slope there in coulombs per second of timing.
+    """
+    timing, charge = np.asarray(timing, float), np.asarray(charge, float)
+    if timing.size < 4 or timing.size != charge.size or not np.all(np.isfinite(np.append(timing, charge))):
+        raise ValueError("need four or more finite pairs of timing and charge")
+    omega = 2 * np.pi / period
+    basis = np.column_stack([np.sin(omega * timing), np.cos(omega * timing), np.ones(timing.size)])
+    (a, b, c), *_ = np.linalg.lstsq(basis, charge, rcond=None)
+    amplitude, phase = np.hypot(a, b), np.arctan2(b, a)
+    if not amplitude > 2 * abs(c):
+        raise ValueError("the pump charge does not follow the sampling phase")
+    angle = np.pi - np.arcsin(-c / amplitude)
+    lock = np.remainder((angle - phase) / omega + period / 2, period) - period / 2
+    return float(lock), float(amplitude * omega * abs(np.cos(angle)))
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
 
 def mean_power_mw(voltage, current, start, stop):
     """Mean power delivered by one supply over start..stop, in mW.
@@ -158,6 +256,8 @@ def main(argv=None):
     parser.add_argument("--supply", nargs=2, action="append", default=[],
                         metavar=("VOLTAGE", "CURRENT"),
                         help="supply voltage and its source current, repeatable")
+    parser.add_argument("--lock-timing-ps", type=float,
+                        help="timing the loop must settle to (default: its last timed edge)")
     parser.add_argument("--trace", action="store_true",
                         help="also print each reference edge and its timing")
     args = parser.parse_args(argv)
@@ -165,13 +265,15 @@ def main(argv=None):
     crossings = rising_crossings(*read_vector(args.vco))
     edges = reference_edges(*read_vector(args.ref))
     window, timing = steady_timing(crossings, edges)
+    lock = None if args.lock_timing_ps is None else 1e-12 * args.lock_timing_ps
 
     if args.trace:
-        for edge, offset in zip(*loop_timing(crossings, edges)):
+        for edge, offset in zip(*timing_series(crossings, edges)):
             print(f"{1e9 * edge:12.4f} ns {1e12 * offset:9.3f} ps")
-    print(f"residual_ps = {residual_ps(crossings, edges):.4f}")
+    print(f"residual_ps = {residual_ps(crossings, edges, lock):.4f}")
+    print(f"drift_ps_per_cycle = {abs(drift_ps_per_cycle(crossings, edges)):.4f}")
     print(f"cycles_per_ref = {cycles_per_ref(crossings, edges):.5f}")
-    print(f"timing_ps = {1e12 * timing.mean():.4f}")
+    print(f"timing_ps = {1e12 * timing[-1]:.4f}")
     if args.supply:
         power = sum(mean_power_mw(read_vector(v), read_vector(i), window[0], window[-1])
                     for v, i in args.supply)

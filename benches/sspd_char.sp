@@ -3,8 +3,9 @@ sspd_char development characterisation of sspd and loopfilter
 * sspd_char.sp  development characterisation, sampler and pump
 * ==============================================================================
 * An ideal differential sine stands for the VCO tank, an ideal pulse for ck_ref
-* and an ideal current source for the bias block. This deck is a development aid
-* and is not a sign-off bench.
+* and an ideal current source for the bias block, and ideal sources drive the
+* hold nodes in the transfer run. This deck is a development aid and is not a
+* sign-off bench.
 
 * ------------------------------------------------------------------------------
 * Stimulus parameters
@@ -57,13 +58,14 @@ rvt   vtune vth {rvt}
 vvt   vth   0  {vtset}
 
 * ------------------------------------------------------------------------------
-* Probe on the hold nodes, open except in the Gm run
+* Probe on the hold nodes, open except in the transfer run
 * ------------------------------------------------------------------------------
-vhcm  hcm   0  0.2
+ehcm  hcm   0  xdut.vcm 0 1
 rhp   xdut.hp hpf {rprobe}
 rhn   xdut.hn hnf {rprobe}
-vhp   hpf   hcm 0
-vhn   hnf   hcm 0
+vhd   hdf   0   0
+ehp   hpf   hcm hdf 0 0.5
+ehn   hnf   hcm hdf 0 -0.5
 
 * ------------------------------------------------------------------------------
 * Second loop filter alone, for the preset run
@@ -71,17 +73,6 @@ vhn   hnf   hcm 0
 xlf2  vt2   pre2 vdd vss loopfilter
 rvt2  vt2   0  1g
 vpre2 pre2  0  pulse(0 {vdd} 5n {tedge} {tedge} 1 2)
-
-* ------------------------------------------------------------------------------
-* Standby leakage, filter alone and with a disabled sspd
-* ------------------------------------------------------------------------------
-xlf3  vt3   vss  vdd vss loopfilter
-vvt3  vt3   0  0.6
-xoff  vdc25 vdc25 vss vss ib2 vt4 vdd vss sspd
-xlf4  vt4   vss  vdd vss loopfilter
-vvt4  vt4   0  0.6
-vdc25 vdc25 0  {vdd25}
-ibias2 vdd  ib2 50u
 
 .options method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
@@ -286,39 +277,35 @@ echo "preset_level_v = $&vpreset"
 echo "preset_settle_ns_to_1pct = $&tsettle"
 
 * ------------------------------------------------------------------------------
-* Pump Gm with the hold nodes driven, hold phase, en high
+* Pump transfer, hold nodes driven about vcm, hold phase, en high
 * ------------------------------------------------------------------------------
 alterparam rprobe = 1m
 reset
 alter vvt dc=0.6
-dc vhp -0.02 0.02 0.01
+dc vhd -0.3 0.3 0.02
+let iout = i(vvt)*1e6
+let vdmv = v(hpf,hnf)*1e3
+let npoint = length(iout)
+let k = 0
+while k < npoint
+  let vk = vdmv[k]
+  let ik = iout[k]
+  echo "transfer $&vk mV $&ik uA"
+  let k = k + 1
+end
 meas dc ineg find i(vvt) at=-0.02
 meas dc ipos find i(vvt) at=0.02
+meas dc izero find i(vvt) at=0
 let gm = (ipos - ineg)/0.04*1e6
+let offset_ua = izero*1e6
+let isat_pos_ua = iout[npoint-1]
+let isat_neg_ua = iout[0]
 echo "gm_us = $&gm"
+echo "pump_offset_ua = $&offset_ua"
+echo "pump_isat_pos_ua = $&isat_pos_ua"
+echo "pump_isat_neg_ua = $&isat_neg_ua"
 let dsum = const.slope_i/(const.slope_v*gm*1e-6)
 echo "pump_duty_effective = $&dsum"
-
-* ------------------------------------------------------------------------------
-* Leakage from vtune, preset low
-* ------------------------------------------------------------------------------
-* The main pump is disabled here because its floating hold nodes stop the
-* operating point from converging, and the fallback leaves capacitor currents.
-* The hold nodes stay on the probe for the same reason.
-alterparam ckon = 0
-alterparam amp = 0
-alterparam rprobe = 1m
-reset
-alter ven dc=0
-foreach vt 0.2 0.6 1.0
-  alter vvt3 dc=$vt
-  alter vvt4 dc=$vt
-  op
-  let leak = i(vvt3)*1e9
-  let leakoff = i(vvt4)*1e9
-  echo "filter_leak_na_at_$vt = $&leak"
-  echo "filter_and_disabled_sspd_leak_na_at_$vt = $&leakoff"
-end
 
 quit
 .endc

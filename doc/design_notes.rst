@@ -21,13 +21,25 @@ Each note gives a failure met while the first transistor loop was built, its cau
    The npn that sank the base bias current hung across 1.9 V, and 1.67 V at fast. It was replaced by a diode npn and rppd leg whose current hardly moves with corner, which also holds the 0.45 V base drop at every corner.
 
 1.4 Varactor gate above 1.32 V at fast
-   The top tap of the varactor bias ladder and the gate swing were too high. Gate-to-vss cap_cmim dividers were added and the top tap set to 1.0 V. This caps the usable varactor range, so Kvco is about 330 MHz/V below Vtune 0.6 V and about 50 MHz/V above it, outside the plan's ±15%.
+   The top tap of the varactor bias ladder and the gate swing were too high. Gate-to-vss cap_cmim dividers were added and the top tap set to 1.0 V. This capped the usable varactor range, so Kvco was about 330 MHz/V below Vtune 0.6 V and 14 to 28 MHz/V above 0.7 V at every corner. See 1.7 for the varactor that replaced it.
 
 1.5 Band overlap of 4% at tt and 29% at slow
    The binary bank had unequal steps. Each bit's capacitor is trimmed from a least-squares fit of 1/f² against code.
 
 1.6 Tail current of 6 mA overdrives the tank
    At 6 mA the tank swing passed 0.4 V per side. The tail is about 4.1 mA at tt.
+
+1.7 Kvco knee at 0.6 V
+   With Vtune on the gates, the gate rule of 1.32 V stopped the gate taps at 1.0 V and the varactors reached full depletion near Vtune 0.6 V. The varactor is now six sg13_hv_rf_nmos sections a side with their gates AC-coupled to the tank and biased from a vdd25 ladder of 0.95 to 2.0 V, and their channels on Vtune. Each section reaches its knee at a different Vtune, so Kvco is 199 to 206 MHz/V over 0.35 to 0.85 V at tt and the thin-oxide gates stay below 1.25 V.
+
+1.8 Coil Q outside 10 to 12 over temperature
+   The pi model scaled its series resistance with the bulk copper coefficient alone, so Q ran from 14.4 at -40 C to 8.5 at 105 C. At 9.6 GHz the current flows in a skin about as thick as the top metal, so the resistance moves less with temperature, and the substrate and eddy losses rise with it. The coil model now has a metal coefficient of 1.95e-3 per K and a substrate loss branch, which gives Q 11.47, 11.09 and 10.39 at -40, 27 and 105 C.
+
+1.9 Oscillator deck stopping at fast
+   The .ic kick of 0.2 V per side was held through the operating point without uic, so 0.30 A flowed in the coil and the first transient collapsed. A kick of 5 mV starts the tank within 1 ns at every corner.
+
+1.10 Oscillator deck stopping at slow and -40 C
+   At ss, low supplies and -40 C, 54 of 74 transients ended in "timestep too small", among them every point at Vtune 0.2 V. The deck now sets rshunt of 1e11 ohm, gmin of 1e-9 S and an abstol of 1 nA, and all 37 points run at every corner and at slow and -40 C. The device that held the step down was not isolated.
 
 2. Sampler, pump and filter
 ===========================
@@ -47,6 +59,9 @@ Each note gives a failure met while the first transistor loop was built, its cau
 2.5 Held amplitude below plan
    The held amplitude is 0.16 V peak against 0.25 V, because more coupling would load the tank further. Gm was raised to 80 uS to keep K_pd at 5.7 uA/rad at tt, and K_pd spreads 4.4 to 7.3 uA/rad over corners.
 
+2.6 Vtune kick at pump enable
+   With en rising and zero input, the cascode bias took 12 ns to come up and Vtune dipped 71 mV, settling 10 mV low. The pump bias now stays on while the pump is off, with its pair parked and its output current steered into a dummy node that follows Vtune. At enable the current moves from the dummy node to vtune, and Vtune steps by 0.70, 0.72 and 0.87 mV at tt, slow and fast.
+
 3. Phase generator
 ==================
 
@@ -57,7 +72,10 @@ Each note gives a failure met while the first transistor loop was built, its cau
    Plain followers ahead of the pair left the off transistor above 1.6 V. A 100 ohm common-mode drop above the loads and 1 kohm drops above the follower sinks fixed it.
 
 3.3 Quadrature error of 1.65 degrees
-   The second divider loads I and nothing loads Q. Smaller followers and clock pairs bring it to 0.85 degrees at tt. A biased dummy would give 0.35 degrees, but the top level has no dummy yet.
+   The second divider loads I and nothing loaded Q. Smaller followers and clock pairs brought it to 0.85 degrees at tt, and a biased dummy divider on Q, fed by its own bias output (ib_dummy), balances the load.
+
+3.4 Quadrature error under mismatch
+   The bench measured a start-up transient. Each sample's operating point started latched, the output coupling capacitors discharged with a 6 ns time constant, and the error fell from 78 degrees at 3 ns to 19 degrees at 11.6 ns. With a balanced start, 5 to 7 degrees remained from about 30 mV of offset at the divider's clock pairs, which a large Nx does not average because the kit sets the npn mismatch per instance. The clocks are now capacitor-coupled onto bases biased from one shared node, the matched devices are repeated instances, and the bench starts from a defined state and fails a sample whose trees have not settled. The worst of 20 samples at tt is 1.16 degrees.
 
 4. Feedback dividers
 ====================
@@ -97,6 +115,9 @@ Each note gives a failure met while the first transistor loop was built, its cau
 
 6.3 vtmon high threshold at 0.85 V
    The inverter after the first stage tripped below the balance point. It is a second gain stage sized against the first stage's mirror, giving 0.948 V.
+
+6.4 Operating point failing in mismatch samples
+   In 4 of 20 quadrature samples the operating point stopped at the bias core's npn. The start-up device's pull-up was smaller than gmin while the operating point was continued from gmin stepping, so the core could stay at zero current. A 0.3 uA trickle into the PTAT core and a stronger start-up device remove the zero-current state, and every sample converges. A Vbe over rppd branch keeps the CML tail outputs at 100 uA over temperature.
 
 7. Closed loop
 ==============

@@ -12,7 +12,7 @@
 * ------------------------------------------------------------------------------
 * Bias and reference
 * ------------------------------------------------------------------------------
-xbias    bias_en ib_vco ib_div1 ib_div2 ib_drvi ib_drvq ib_sspd ib_dz vdd vdd25 vss bias
+xbias    bias_en ib_vco ib_div1 ib_div2 ib_drvi ib_drvq ib_sspd ib_dz ib_dummy vdd vdd25 vss bias
 xrefbuf  ref_in ck_ref vdd vss refbuf
 
 * ------------------------------------------------------------------------------
@@ -34,10 +34,11 @@ xdrvq    qp qn out_q out_qb ib_drvq drv_en vdd25 vss cml_driver
 * Feedback path of the helper and the counters
 * ------------------------------------------------------------------------------
 xdiv2    ip in f2p f2n f2qp f2qn ib_div2 vdd25 vss cml_div2
+xdummy   qp qn d2p d2n d2qp d2qn ib_dummy vdd25 vss cml_div2
 xconvert f2p f2n fb2g4 vdd vss cml2cmos
 xdiv6    fb2g4 div_rst fb400 vdd vss tspc_div6
 xdiv4fb  fb400 div_rst clk_fb4 fb_q0 fb_q1 vdd vss tspc_div4
-xdiv4ref ck_ref div_rst clk_ref4 ref_q0 ref_q1 vdd vss tspc_div4
+xdiv4ref ck_ref vss clk_ref4 ref_q0 ref_q1 vdd vss tspc_div4
 xpfd     ck_ref fb400 div_rst up dn vdd vss pfd
 xhelper  up dn fll_en fll_clr vtune fll_flag ib_dz vdd vss dzpump
 

@@ -38,10 +38,14 @@ def reference(time, high=0.9e-9, low_level=0.0, high_level=1.2):
     return np.interp(phase, corners, [low_level, high_level, high_level, low_level, low_level])
 
 
-def vco(time, ratio=24, offset=0.0, modulation=None, amplitude=0.25):
-    """Sine whose rising crossings sit offset + modulation(t) before the reference edges."""
+def vco(time, ratio=24, offset=0.0, modulation=None, amplitude=0.25, detune=0.0):
+    """Sine whose rising crossings sit offset + modulation(t) before the reference edges.
+
+    detune moves the frequency off ratio times FREF by that many hertz, so the
+    crossings drift against the reference from the first reference edge on.
+    """
     shift = offset + (modulation(time) if modulation else 0.0)
-    return amplitude * np.sin(2 * np.pi * ratio * FREF * (time - REF_EDGE + shift))
+    return amplitude * np.sin(2 * np.pi * (ratio * FREF + detune) * (time - REF_EDGE) + 2 * np.pi * ratio * FREF * shift)
 
 
 def bump(centre, height, width=300e-12):
@@ -94,9 +98,8 @@ def test_residual_takes_the_largest_deviation_of_either_sign(tmp_path, first, se
     crossings, edges = measure(tmp_path, vco(time, offset=10 * PS, modulation=modulation),
                                reference(time))
 
-    mean = (first + second) / 21
-    expected = max(abs(first - mean), abs(second - mean))
-    assert lm.residual_ps(crossings, edges) == pytest.approx(expected, abs=0.01)
+    # The last edge of the window is clear of both bumps, so it holds the lock timing.
+    assert lm.residual_ps(crossings, edges) == pytest.approx(max(abs(first), abs(second)), abs=0.01)
 
 
 def test_lock_on_the_wrap_does_not_jump_a_period(tmp_path):
@@ -108,6 +111,175 @@ def test_lock_on_the_wrap_does_not_jump_a_period(tmp_path):
 
     assert raw.max() - raw.min() > TVCO / 2
     assert lm.residual_ps(crossings, edges) == pytest.approx(1.0, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Drift of a loop that has not locked
+# ------------------------------------------------------------------------------
+
+def drift_per_cycle_ps(detune):
+    """Timing gained per reference cycle by a VCO detuned from 24 FREF."""
+    return 1e12 * TREF * detune / (24 * FREF + detune)
+
+
+@pytest.mark.parametrize("detune", [2e6, -2e6])
+def test_free_running_vco_2mhz_off_fails_on_drift_and_residual(tmp_path, detune):
+    time = time_grid()
+    crossings, edges = measure(tmp_path, vco(time, offset=10 * PS, detune=detune), reference(time))
+    drift = lm.drift_ps_per_cycle(crossings, edges)
+
+    assert drift == pytest.approx(drift_per_cycle_ps(detune), rel=1e-3)
+    assert abs(drift) > 0.1
+    assert lm.residual_ps(crossings, edges) == pytest.approx(20 * abs(drift), rel=1e-3)
+    assert lm.residual_ps(crossings, edges) > 5
+    # The count alone still reads inside 23.99 to 24.01.
+    assert lm.cycles_per_ref(crossings, edges) == pytest.approx(24 * (1 + detune / (24 * FREF)), abs=1e-6)
+
+
+def test_free_running_vco_1p9mhz_off_no_longer_passes(tmp_path):
+    time = time_grid()
+    crossings, edges = measure(tmp_path, vco(time, offset=10 * PS, detune=1.9e6), reference(time))
+    _, timing = lm.steady_timing(crossings, edges)
+
+    # About the window's own mean the ramp read 4.95 ps and passed.
+    assert 1e12 * np.max(np.abs(timing - timing.mean())) == pytest.approx(4.95, abs=0.01)
+    assert lm.residual_ps(crossings, edges) == pytest.approx(9.90, abs=0.02)
+    assert lm.drift_ps_per_cycle(crossings, edges) == pytest.approx(0.495, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [0.05, -0.05, 0.2])
+def test_drift_reads_a_timing_ramp(tmp_path, slope):
+    time = time_grid()
+    ramp = lambda t: slope * PS * (t - REF_EDGE) / TREF
+    crossings, edges = measure(tmp_path, vco(time, offset=10 * PS, modulation=ramp), reference(time))
+
+    assert lm.drift_ps_per_cycle(crossings, edges) == pytest.approx(slope, abs=1e-3)
+    assert lm.residual_ps(crossings, edges) == pytest.approx(20 * abs(slope), abs=2e-3)
+
+
+def test_locked_sine_has_no_drift(tmp_path):
+    time = time_grid()
+    crossings, edges = measure(tmp_path, vco(time, offset=10 * PS), reference(time))
+
+    assert lm.drift_ps_per_cycle(crossings, edges) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("lock, expected", [(12.0, 2.0), (8.0, 2.0), (10.0, 0.0), (10.0 + TVCO / PS, 0.0)])
+def test_residual_from_a_given_lock_timing(tmp_path, lock, expected):
+    time = time_grid()
+    crossings, edges = measure(tmp_path, vco(time, offset=10 * PS), reference(time))
+
+    assert lm.residual_ps(crossings, edges, lock * PS) == pytest.approx(expected, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Step response figures
+# ------------------------------------------------------------------------------
+
+def test_timing_series_follows_a_step_across_the_wrap(tmp_path):
+    time = time_grid()
+    step = lambda t: np.where(t > REF_EDGE + 10.5 * TREF, 30 * PS, 0.0)
+    crossings, edges = measure(tmp_path, vco(time, offset=TVCO / 2 - 10 * PS, modulation=step),
+                               reference(time))
+    _, timing = lm.timing_series(crossings, edges)
+    expected = np.where(np.arange(timing.size) > 10, TVCO / 2 + 20 * PS, TVCO / 2 - 10 * PS)
+
+    assert timing == pytest.approx(expected, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("detune, expected", [(0.0, 240.0), (2e6, 240.05), (-2e6, 239.95)])
+def test_cycles_over_ten_reference_cycles(tmp_path, detune, expected):
+    time = time_grid()
+    crossings, edges = measure(tmp_path, vco(time, detune=detune), reference(time))
+
+    assert lm.cycles_between(crossings, edges[3], edges[13]) == pytest.approx(expected, abs=1e-4)
+
+
+def test_cycles_outside_the_record_raise(tmp_path):
+    time = time_grid()
+    crossings, edges = measure(tmp_path, vco(time), reference(time))
+    with pytest.raises(ValueError, match="not inside"):
+        lm.cycles_between(crossings, edges[-3], edges[-1] + 10 * TREF)
+
+
+@pytest.mark.parametrize("start, end, expected", [
+    (30.0, 12.0, 60.0),
+    (-30.0, -12.0, 60.0),
+    (30.0, 36.0, -20.0),
+    (30.0, -6.0, 120.0),
+    (12.0, 30.0, -150.0),
+])
+def test_correction_share_and_sign(start, end, expected):
+    assert lm.correction_pct(start * PS, end * PS) == pytest.approx(expected)
+
+
+def test_correction_needs_a_start_error():
+    with pytest.raises(ValueError, match="too small"):
+        lm.correction_pct(2 * PS, 1 * PS)
+
+
+@pytest.mark.parametrize("run, model, expected", [
+    ([30, 20, 10, 4], [30, 23, 8, 4], 10.0),
+    ([30, 23, 8, 4], [30, 20, 10, 4], 10.0),
+    ([30, 20, 10, 4], [30, 20, 10, -2], 20.0),
+    ([-30, -20, -10], [-30, -14, -10], 20.0),
+])
+def test_model_error_takes_the_worst_edge(run, model, expected):
+    assert lm.model_error_pct(np.array(run) * PS, np.array(model) * PS, run[0] * PS) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("run, model, message", [
+    ([30, 20], [30, 20, 10], "trajectories"),
+    ([], [], "trajectories"),
+    ([30, 20], [30, np.nan], "non-finite"),
+])
+def test_model_error_refuses_bad_trajectories(run, model, message):
+    with pytest.raises(ValueError, match=message):
+        lm.model_error_pct(np.array(run) * PS, np.array(model) * PS, 30 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Detector lock point from pump charge
+# ------------------------------------------------------------------------------
+
+def pump_charge(timing, lock, peak=10e-15, offset=0.0):
+    """Charge per cycle of a detector whose stable zero sits at lock, falling through it."""
+    return -peak * np.sin(2 * np.pi * (timing - lock) / TVCO) + offset
+
+
+@pytest.mark.parametrize("lock", [19.4, -30.0, 45.0])
+def test_detector_zero_finds_the_falling_zero(lock):
+    timing = np.linspace(-TVCO / 2, TVCO / 2, 14, endpoint=False)
+    found, slope = lm.detector_zero(timing, pump_charge(timing, lock * PS), TVCO)
+
+    assert found / PS == pytest.approx(lock, abs=1e-6)
+    assert slope == pytest.approx(2 * np.pi * 10e-15 / TVCO, rel=1e-6)
+
+
+def test_detector_zero_moves_with_a_pump_offset():
+    timing = np.linspace(-TVCO / 2, TVCO / 2, 14, endpoint=False)
+    offset = 10e-15 * np.sin(np.pi / 6)
+    found, _ = lm.detector_zero(timing, pump_charge(timing, 0.0, offset=offset), TVCO)
+
+    # The charge offset of half the peak moves the zero 1/12 of a period later.
+    assert found / PS == pytest.approx(TVCO / 12 / PS, abs=1e-6)
+
+
+def test_detector_zero_ignores_the_rising_zero():
+    timing = np.linspace(-TVCO / 2, TVCO / 2, 14, endpoint=False)
+    found, _ = lm.detector_zero(timing, -pump_charge(timing, 10 * PS), TVCO)
+
+    assert found / PS == pytest.approx(10 - TVCO / 2 / PS, abs=1e-6)
+
+
+@pytest.mark.parametrize("charge, message", [
+    (np.full(14, 1e-15), "does not follow"),
+    (np.full(3, 1e-15), "four or more"),
+])
+def test_detector_zero_refuses_a_flat_or_short_record(charge, message):
+    timing = np.linspace(-TVCO / 2, TVCO / 2, charge.size, endpoint=False)
+    with pytest.raises(ValueError, match=message):
+        lm.detector_zero(timing, charge, TVCO)
 
 
 # ------------------------------------------------------------------------------
@@ -183,6 +355,7 @@ def test_command_line(tmp_path, capsys):
 
     assert float(figures["residual_ps"]) == pytest.approx(0.0, abs=1e-3)
     assert float(figures["cycles_per_ref"]) == pytest.approx(24.0, abs=1e-5)
+    assert float(figures["drift_ps_per_cycle"]) == pytest.approx(0.0, abs=1e-3)
     assert float(figures["timing_ps"]) == pytest.approx(10.0, abs=1e-3)
     assert float(figures["power_mw"]) == pytest.approx(2.4, abs=1e-4)
 

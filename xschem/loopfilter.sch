@@ -5,57 +5,131 @@ V {}
 S {}
 E {}
 T {====================================================
-loopfilter.sch   loop filter with vtune preset
-====================================================} 0 -400 0 0 0.5 0.5 {}
-C {iopin.sym} 0 -250 0 0 {name=p0 lab=vtune}
-C {ipin.sym} 120 -250 0 0 {name=p1 lab=preset}
-C {iopin.sym} 240 -250 0 0 {name=p2 lab=vdd}
-C {iopin.sym} 360 -250 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=zero}
-T {5k, zero at 1.6 MHz with C1} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C1 model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 360 -30 0 0 {name=l3 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 360 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {20 pF integrating cap} 420 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C2 model=cap_cmim w=23.05u l=23.05u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l5 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 720 30 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {0.8 pF, pole at 41 MHz} 780 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 30 0 0 {name=l7 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 1060 0 0 0 {name=l8 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1100 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {preset inverter, off the vtune node} 1140 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 0 {name=l11 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1460 30 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1460 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {preset inverter} 1500 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MPS l=0.4u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l15 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1780 0 0 0 {name=l16 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 1820 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
-T {hv for low leakage at 105 C, Ron near MNS} 1860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=RTOP w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2160 -30 0 0 {name=l19 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2160 30 0 0 {name=l20 sig_type=std_logic lab=zero}
-T {3k, taps the C1 node so R1 is outside the preset path} 2220 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RBOT w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2520 -30 0 0 {name=l21 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 2520 30 0 0 {name=l22 sig_type=std_logic lab=bot}
-T {3k, preset settles in about 0.2 us} 2580 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MNS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l23 sig_type=std_logic lab=bot}
-C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 20 290 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 260 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {hv for low leakage at 105 C} 60 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 260 0 0 {name=CWVT model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 360 230 0 0 {name=l27 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 360 290 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {estimated wire load} 420 200 0 0 0.2 0.2 {}
+loopfilter.sch   loop filter with Vtune preset
+====================================================} -100 -260 0 0 0.5 0.5 {}
+N 440 230 440 360 {lab=zero}
+N 740 430 740 440 {lab=zero}
+N 610 440 740 440 {lab=zero}
+N 610 360 610 440 {lab=zero}
+N 440 360 610 360 {lab=zero}
+N 740 440 740 510 {lab=zero}
+N 200 140 200 160 {lab=vtune}
+N 200 160 200 260 {lab=vtune}
+N 200 260 200 270 {lab=vtune}
+N 30 140 200 140 {lab=vtune}
+N 30 120 30 140 {lab=vtune}
+N 30 120 40 120 {lab=vtune}
+N 300 350 300 390 {lab=vtune}
+N 180 350 300 350 {lab=vtune}
+N 180 260 180 350 {lab=vtune}
+N 180 260 200 260 {lab=vtune}
+N 440 160 440 170 {lab=vtune}
+N 200 160 440 160 {lab=vtune}
+N 400 650 400 750 {lab=presetb}
+N 630 250 690 250 {lab=presetb}
+N 690 250 700 250 {lab=presetb}
+N 630 250 630 300 {lab=presetb}
+N 630 300 630 650 {lab=presetb}
+N 400 650 630 650 {lab=presetb}
+N 690 100 700 100 {lab=presetb}
+N 690 100 690 250 {lab=presetb}
+N 790 250 940 250 {lab=presetb}
+N 790 250 790 300 {lab=presetb}
+N 630 300 790 300 {lab=presetb}
+N 210 620 350 620 {lab=preset}
+N 350 620 360 620 {lab=preset}
+N 210 620 210 700 {lab=preset}
+N 200 700 210 700 {lab=preset}
+N 350 780 360 780 {lab=preset}
+N 350 620 350 700 {lab=preset}
+N 350 700 350 780 {lab=preset}
+N 350 700 690 700 {lab=preset}
+N 690 700 700 700 {lab=preset}
+N 690 850 700 850 {lab=preset}
+N 690 700 690 740 {lab=preset}
+N 690 740 690 850 {lab=preset}
+N 790 700 940 700 {lab=preset}
+N 790 700 790 740 {lab=preset}
+N 690 740 790 740 {lab=preset}
+N 740 570 740 670 {lab=bot}
+N 740 730 740 760 {lab=mn}
+N 740 760 740 820 {lab=mn}
+N 980 730 980 760 {lab=mn}
+N 740 760 980 760 {lab=mn}
+N 740 130 740 180 {lab=mp}
+N 740 180 740 220 {lab=mp}
+N 980 180 980 220 {lab=mp}
+N 740 180 980 180 {lab=mp}
+N 740 280 740 370 {lab=top}
+N 400 590 400 620 {lab=vdd}
+N 400 780 400 810 {lab=vss}
+N 740 70 740 100 {lab=vdd}
+N 980 250 980 280 {lab=vss}
+N 740 850 740 880 {lab=vss}
+N 980 670 980 700 {lab=vdd}
+N 740 440 1100 440 {lab=zero}
+N 1100 440 1180 440 {lab=zero}
+N 1180 440 1260 440 {lab=zero}
+N 1260 440 1340 440 {lab=zero}
+N 1340 440 1420 440 {lab=zero}
+N 1100 440 1100 450 {lab=zero}
+N 1180 440 1180 450 {lab=zero}
+N 1260 440 1260 450 {lab=zero}
+N 1340 440 1340 450 {lab=zero}
+N 1420 440 1420 450 {lab=zero}
+C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=R1 w=1u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C2 model=cap_cmim w=19.95u l=19.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 420 0 0 {name=CWVT model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 620 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 780 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 100 0 0 {name=MPS1 l=0.4u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 250 0 0 {name=MPS2 l=0.4u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 250 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 740 400 0 0 {name=RTOP w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 740 540 0 0 {name=RBOT w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 700 0 0 {name=MNS2 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 850 0 0 {name=MNS1 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 700 0 0 {name=MNU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {iopin.sym} 40 120 0 0 {name=p0 lab=vtune}
+C {ipin.sym} 200 700 0 0 {name=p1 lab=preset}
+C {iopin.sym} -80 -120 0 0 {name=p2 lab=vdd}
+C {iopin.sym} -80 -80 0 0 {name=p3 lab=vss}
+C {lab_pin.sym} 200 330 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 450 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 590 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 810 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 70 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 250 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 280 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 700 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 880 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 670 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 440 230 0 0 {name=l12 sig_type=std_logic lab=zero}
+C {lab_wire.sym} 400 650 0 0 {name=l13 sig_type=std_logic lab=presetb}
+C {lab_wire.sym} 740 130 0 0 {name=l14 sig_type=std_logic lab=mp}
+C {lab_wire.sym} 740 280 0 0 {name=l15 sig_type=std_logic lab=top}
+C {lab_wire.sym} 740 570 0 0 {name=l16 sig_type=std_logic lab=bot}
+C {lab_wire.sym} 740 730 0 0 {name=l17 sig_type=std_logic lab=mn}
+C {sg13g2_pr/cap_cmim.sym} 1100 480 0 0 {name=C1A model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 510 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1180 480 0 0 {name=C1B model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1180 510 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 480 0 0 {name=C1C model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 510 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1340 480 0 0 {name=C1D model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1340 510 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1420 480 0 0 {name=C1E model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1420 510 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {4k, sets the loop bandwidth near 8 MHz} 455 190 0 0 0.2 0.2 {}
+T {0.6 pF, pole near 40 MHz with the varactors} 215 290 0 0 0.2 0.2 {}
+T {wire} 315 410 0 0 0.2 0.2 {}
+T {preset inverter} 410 565 0 0 0.2 0.2 {}
+T {hv, Ron near the lower leg} 750 45 0 0 0.2 0.2 {}
+T {off with its source near Vtune and the gate at vdd} 750 195 0 0 0.2 0.2 {}
+T {grounds the mid node while off} 990 195 0 0 0.2 0.2 {}
+T {3k, taps the C1 node} 755 390 0 0 0.2 0.2 {}
+T {3k, preset settles in about 0.4 us} 755 530 0 0 0.2 0.2 {}
+T {off with its source near Vtune and the gate at vss} 750 645 0 0 0.2 0.2 {}
+T {hv, Ron near the upper leg} 750 795 0 0 0.2 0.2 {}
+T {lifts the mid node to vdd while off} 990 645 0 0 0.2 0.2 {}
+T {C1, five 7 pF cells under the 8 pF cell limit, 35 pF, zero at 1.1 MHz with R1} 1100 380 0 0 0.2 0.2 {}
