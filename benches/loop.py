@@ -317,7 +317,14 @@ def tank_kick(top):
 # ngspice runs
 # ------------------------------------------------------------------------------
 
-FAILURE = re.compile(r"(?m)^.*(\bError\b|too small|aborted).*$")
+# A run whose operating point fell back to a transient op counts as failed, because
+# that op drops the .ic holds and the run starts far from the held Vtune.
+FAILURE = re.compile(r"(?m)^.*(\bError\b|too small|aborted|Transient op started).*$")
+
+# Operating point by gmin stepping alone, in steps of 3. On the top level a
+# plain Newton start puts NaN on an npn self-heating node, after which every
+# stepping method failed at fast, and steps of 10 failed at slow.
+OP_START = ".options noopiter gminfactor=3\n"
 
 
 def saved_nodes(saves):
@@ -837,7 +844,7 @@ def detector(bench, tuning):
 # ------------------------------------------------------------------------------
 
 def top_deck(top, tuning, vtune, delay, stop):
-    return (supplies() + ".include spice/pinsampler_analog.spice\n" + reference(delay, stop)
+    return (supplies() + ".include spice/pinsampler_analog.spice\n" + OP_START + reference(delay, stop)
             + controls(tuning.band, sspd_on=False, release=DIV_RELEASE, enable_later=True)
             + instantiate(top, top.name)
             + f".ic {filter_holds(top, vtune)} {sampler_holds(top, tuning.vcm)} {tank_kick(top)}\n")
@@ -1003,9 +1010,18 @@ def settling(bench, tuning, fits, detector_fit, delay):
             + f".ic {filter_holds(top, tuning.lock_vtune())} {sampler_holds(top, tuning.vcm)}"
             + f" v({TOP}{PHASE}_excess)={theta:.6f}\n")
     saves = [top.vco_signal(), top.sample_signal(), "v(vtune)"]
-    session = Session(folder, "settling", header, netlist, deck, stop, saves, step=T_STEP_MODEL,
-                      settings=[f"xtrtol={XSPICE_TRTOL}"])
-    session.advance(first + T_REF / 4)
+    # Take the plain operating point first, and the stepped one only if that
+    # fails (as at fast). Gmin stepping from the start can leave the pfd's
+    # latches in another of their DC states than the plain start does.
+    for options in ("", OP_START):
+        session = Session(folder, "settling", header, netlist, options + deck, stop, saves, step=T_STEP_MODEL,
+                          settings=[f"xtrtol={XSPICE_TRTOL}"])
+        try:
+            session.advance(first + T_REF / 4)
+            break
+        except SpiceError:
+            if options:
+                raise
 
     def timing_now():
         columns = session.vectors([top.vco_signal(), top.sample_signal()])

@@ -79,12 +79,11 @@ xfh2 xdiv.qb2 hi2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xfl2 xdiv.qb2 lo2 0   0   sg13_lv_nmos w=0.5u l=0.13u
 
 .options method=trap
-* The first plain Newton step of a deck with kit flip-flops returns NaN at
-* ff and -40 C, and gmin stepping then starts from it, so that step is
-* skipped. As a deck option it also holds after each reset. A 1 Tohm shunt
-* on every node gives the inner stack nodes of the flip-flops and the bias
-* core a DC path at the start of the search, and draws 1 pA per volt.
-.options noopiter rshunt=1e12
+* A 1 Tohm shunt on every node gives the inner stack nodes of the flip-flops
+* and the bias core a DC path at the start of the search, and draws 1 pA per
+* volt. Skipping the first Newton step (noopiter) fails the operating point
+* at slow and -40 C, so the deck keeps the plain search.
+.options rshunt=1e12
 
 .control
 set num_threads=1

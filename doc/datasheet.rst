@@ -9,9 +9,9 @@ pinsampler datasheet
 1. Design
 =========
 
-pinsampler is a 9.6 GHz integer-N sub-sampling PLL on IHP SG13G2 that clocks a time-interleaved ADC. The 392 to 408 MHz reference samples the differential VCO directly through the sspd, so no divider sits in the lock path and the detector and pump noise are not multiplied by N squared. The sampled voltage drives a differential-pair transconductance pump, enabled only while the sampler holds, into a kit rppd and cap_cmim filter. A cross-coupled npn13G2 LC VCO with a 4-bit cap_cmim bank and a split sg13_lv_nmos varactor tunes from the filter. A CML divide-by-2 generates I, Q, Ib and Qb at 4.8 GHz, and two CML drivers AC-couple them into the converter's clock trees.
+pinsampler is a 9.6 GHz integer-N sub-sampling PLL on IHP SG13G2 that clocks a time-interleaved ADC. The 392 to 408 MHz reference samples the differential VCO directly through the sspd, so no divider sits in the lock path and the detector and pump noise are not multiplied by N squared. The sampled voltage drives a differential-pair transconductance pump, enabled only while the sampler holds, into a kit rppd and cap_cmim filter. A cross-coupled npn13G2 LC VCO with a 4-bit cap_cmim bank tunes from the filter through six thick-oxide varactor sections a side, whose gates are AC-coupled to the tank and biased at spread levels, so Kvco stays near 200 MHz/V over the Vtune window where the band search leaves the loop. A CML divide-by-2 generates I, Q, Ib and Qb at 4.8 GHz, and two CML drivers AC-couple them into the converter's clock trees.
 
-A second CML divide-by-2, a CML-to-CMOS converter and a TSPC divide-by-6 bring the VCO down to 400 MHz for the frequency-locked helper: a pfd of kit flip-flops and a dead-zone pump. The helper steers the VCO into the detector's capture range and is then switched off, so the two pumps never run together. TSPC divide-by-4 stages on the reference and on the 400 MHz feedback give the 100 MHz clocks of the control logic and its counter.
+A second CML divide-by-2, a CML-to-CMOS converter and a TSPC divide-by-6 bring the VCO down to 400 MHz for the frequency-locked helper: a pfd of kit flip-flops and a dead-zone pump. The helper steers the VCO into the detector's capture range and is then switched off, so the two pumps never run together. TSPC divide-by-4 stages on the reference and on the 400 MHz feedback give the 100 MHz clocks of the control logic and its counter. The control logic (section 6) starts the loop, searches the band and hands over from the helper to the detector.
 
 2. Frequency plan and supplies
 ==============================
@@ -45,7 +45,7 @@ The 1.2 V supply (vdd) feeds the reference buffer, sampler, pump, filter, monito
 3. Ports
 ========
 
-The analog top level (spice/pinsampler_analog.spice) takes the control logic's outputs as ports until the logic is built. Its ports are listed below.
+The analog top level (spice/pinsampler_analog.spice) takes the control logic's outputs as ports, because the logic is not yet placed beside it. Its ports are listed below, and the logic's own ports are in section 6.3.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +90,9 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-All figures below come from schematic netlists with the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). No block is extracted yet. The loop figures come from the loop bench in the sign-off run started by .ci/run, and the block figures from `signoff sim signoff/pinsampler.toml BENCH` on the same netlists.
+All figures below come from schematic netlists with the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). No block is extracted yet. Each block figure comes from `signoff sim signoff/pinsampler.toml BENCH --corner CORNER` on the netlists of the commit that carries this datasheet, the loop figures from the loop bench and the model figures from the model bench in the same way. The sign-off run that .ci/run starts repeats every one of them.
 
-The table gives the measured figures against their limits.
+The table gives the figures against their limits.
 
 .. list-table::
    :header-rows: 1
@@ -104,46 +104,58 @@ The table gives the measured figures against their limits.
      - Limit
      - Bench
    * - lowest VCO frequency (GHz)
-     - 8.861
-     - 8.430
-     - 9.331
+     - 8.853
+     - 8.472
+     - 9.277
      - at most 9.40
      - vco
    * - highest VCO frequency (GHz)
-     - 10.42
-     - 9.925
-     - 10.95
+     - 10.383
+     - 9.979
+     - 10.822
      - at least 9.80
      - vco
    * - least band overlap (% of a step)
-     - 65.7
-     - 35.3
-     - 102.5
+     - 73.8
+     - 53.1
+     - 90.1
      - at least 30
      - vco
-   * - Kvco at the band for 9.6 GHz, 0.2 to 1.0 V (MHz/V)
-     - 191
-     - 188
-     - 207
+   * - Kvco over Vtune 0.35 to 0.85 V (MHz/V)
+     - 199 to 206
+     - 196 to 217
+     - 192 to 208
      -
      - vco
-   * - VCO core power from vdd25 (mW)
-     - 10.96
-     - 10.39
-     - 10.62
-     -
+   * - coil Q at 9.6 GHz, differential
+     - 11.09
+     - 10.38
+     - 11.45
+     - 10 to 12
      - vco
    * - worst npn Vce in the VCO (V)
-     - 1.37
-     - 1.37
-     - 1.51
+     - 1.368
+     - 1.369
+     - 1.420
      - at most 1.6
      - vco
+   * - worst thin-oxide gate voltage on the tank (V)
+     - 1.243
+     - 1.183
+     - 1.303
+     - at most 1.32
+     - vco
    * - helper dead zone (ps)
-     - 101.6
-     - 140.6
-     - 74.2
+     - 127.8
+     - 166.6
+     - 109.4
      - at least 63
+     - dzpump
+   * - helper switch kick (fC)
+     - 3.11
+     - 2.73
+     - 5.54
+     - at most 8
      - dzpump
    * - divide-by-6 start, worst of 8 states (cycles)
      - 1
@@ -151,63 +163,489 @@ The table gives the measured figures against their limits.
      - 1
      - at most 3
      - tspc_div6
+   * - divide-by-6 ratio
+     - 5.998
+     - 6.002
+     - 6.001
+     - 5.99 to 6.01
+     - tspc_div6
+   * - worst voltage across a thin-oxide device of the dividers (V)
+     - 1.453
+     - 1.339
+     - 1.425
+     - at most 1.32, not met
+     - tspc_div6
    * - quadrature error without mismatch (deg)
-     - 0.85
-     - 1.11
-     - 0.69
+     - 0.028
+     - 0.071
+     - 0.056
      - at most 2
      - quadrature
-   * - loop settled timing error, last 20 reference cycles (ps)
-     - 0.25
-     - not measured
-     - not measured
+   * - quadrature error, worst of 20 mismatch samples (deg)
+     - 1.794
+     -
+     -
+     - at most 2
+     - quadrature
+   * - Vtune step at pump enable (mV)
+     - 0.892
+     - 0.948
+     - 1.174
      - at most 5
-     - loop
-   * - VCO cycles per reference cycle
-     - 23.9999
-     - not measured
-     - not measured
+     - pump_enable
+   * - standby leakage into vtune (nA)
+     - 0.029
+     - 0.097
+     - 0.056
+     - at most 1
+     - leakage
+   * - loop settled timing error, last 20 reference cycles (ps)
+     - 1.878
+     - 2.294
+     - see section 5
+     - at most 5
+     - loop, settling run
+   * - timing drift in lock (ps per reference cycle)
+     - 0.0494
+     - 0.0282
+     - see section 5
+     - at most 0.1
+     - loop, settling run
+   * - VCO cycles per reference cycle, last 20 cycles
+     - 24.00045
+     - 23.99965
+     - see section 5
      - 23.99 to 24.01
+     - loop, settling run
+   * - VCO cycles in ten reference cycles from a 30 ps error
+     - 239.893
+     - 239.906
+     - see section 5
+     - 239.5 to 240.5
+     - loop, ten-cycle run
+   * - correction of the timing error in ten cycles (%)
+     - 34.7
+     - 29.1
+     - see section 5
+     - at least 10
+     - loop, ten-cycle run
+   * - model against the transistor runs (%)
+     - 8.5
+     - 7.6
+     - see section 5
+     - at most 20
      - loop
    * - power of both supplies with output drive (mW)
-     - 51.9
-     -
+     - 71.71
+     - 62.01
      -
      - at most 120
-     - loop
+     - loop, settling run
+   * - cold lock (us)
+     - 14.23
+     - 13.54
+     - 14.20
+     - at most 20
+     - model
+   * - closed-loop bandwidth over 392 to 408 MHz (MHz)
+     - 7.30 to 9.31
+     - 6.10 to 8.81
+     - 6.63 to 8.21
+     - 5 to 12
+     - model
+   * - phase margin, worst over 392 to 408 MHz (deg)
+     - 59.7
+     - 59.5
+     - 59.0
+     - at least 55
+     - model
 
-The quadrature error under fixed-seed mismatch is not met yet. Its 20 samples read 4 to 78 degrees and four of them find no operating point, which points at the divider under mismatch or at the bench's edge pairing rather than at a real phase error of that size. The reference spur, the loop model's rows and the logic's rows are not measured yet.
+The block benches were also run at the crossings of the specification's ranges, slow at -40 C and fast at 105 C with the low supplies (1.14 V, 2.375 V). The table gives those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, -40 C
+     - fast, 105 C
+     - fast, 105 C, 1.14 V, 2.375 V
+     - Limit
+     - Bench
+   * - lowest / highest VCO frequency (GHz)
+     - 8.490 / 9.999
+     -
+     - 9.282 / 10.853
+     - at most 9.40 / at least 9.80
+     - vco
+   * - least band overlap (% of a step)
+     - 53.7
+     -
+     - 105.6
+     - at least 30
+     - vco
+   * - quadrature error without mismatch (deg)
+     - 0.070
+     - 0.037
+     - 0.019
+     - at most 2
+     - quadrature
+   * - divide-by-6 start (cycles) and thin-oxide stress (V)
+     - 1 and 1.365
+     -
+     - 1 and 1.301
+     - at most 3 and 1.32
+     - tspc_div6
+   * - helper dead zone (ps)
+     - 176.6
+     - 108.2
+     -
+     - at least 63
+     - dzpump
+   * - Vtune step at pump enable (mV)
+     - 0.704
+     -
+     - 1.071
+     - at most 5
+     - pump_enable
+   * - standby leakage into vtune (nA)
+     -
+     - 0.307 (tt: 0.146)
+     - 1.82, not met
+     - at most 1
+     - leakage
+   * - relock after 100 us of standby (us)
+     -
+     - 0.275 (tt: 0.312, slow: 0.365)
+     -
+     - at most 1.0
+     - model
+
+The reference spur and the jitter are not measured yet. They stand on the pending list with every other open item.
 
 5. Lock and relock behaviour
 ============================
 
-The whole transistor loop locks at tt. The loop bench finds band 7 by a binary search at Vtune 0.6 V and sets Vtune by secant steps on the VCO with its tank loads. It then solves the top level's operating point with Vtune held by a source and the sampler pump off, and starts the loop from that point with the pump on, the reference through 50 ohm with 100 ps edges and each output into its clock tree. The first sampling edge is placed 30 ps behind a falling zero crossing of the tank. Measured against the settled timing, the start error is 11 ps, because the sampler holds its zero about 19 ps after the mid-swing of its switch clock, where that edge is timed. The start from the held operating point throws Vtune to 0.8 V within the first 4 ns, so the loop slips two VCO cycles before it settles (the plot wraps the timing to one VCO period). After 250 ns the timing varies by 0.25 ps about its mean over the last 20 reference cycles, the VCO runs 23.9999 cycles per reference cycle, Vtune settles at 0.536 V and both supplies draw 51.9 mW. The run took 55 minutes of CPU on one thread. This is a noiseless transient, so the residual is no random jitter.
+The loop bench runs two shorter runs at each corner in place of the whole transistor loop, which took 45 CPU minutes at tt. Both start from a band search and a Vtune found by secant steps on the oscillator with its real loads, and from an operating point solved with Vtune and the filter's zero node held by .ic and the dividers in reset, without uic.
 
-The figure below shows the lock transient of that run (doc/plots/plot_lock.py on its lock.csv).
+* The settling run keeps every block on transistors except the oscillator and the dividers, which are behavioural models fitted to the bench's own short transistor runs at that corner. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift, the cycle count and the power.
+* The ten-cycle run holds every block on transistors and starts in lock with a 30 ps timing error. It counts the VCO cycles over ten reference cycles and the share of the error that the loop has removed.
+
+The loop model is fitted to the same corner and run from the same phase step, and its timing error is compared with both runs (model_error_pct). At tt the settling run picked band 6 with Vtune settling at 0.371 V, and took 924 CPU seconds, and the whole bench 1761. At slow it picked band 2 at 0.383 V and took 1484 CPU seconds in all.
+
+At fast the loop bench stopped in the operating point of its top-level decks before these repairs, and its run with them is recorded below when it has finished.
+
+The figure below shows the lock transient of the tt settling run (doc/plots/plot_lock.py on its trace).
 
 .. image:: plots/lock_transient.png
 
-At slow the top level finds no operating point, and at fast the first transient of the band search stops, both at the npn of the bias core, so the loop is not yet measured at those corners.
+The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematics of this commit except the dzpump's low-supply standby repair) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %. The run took 2721 CPU seconds. The runs at slow and fast are recorded below when they have finished.
 
-Cold lock, relock from standby, bandwidth, phase margin and jitter are figures of the edge-by-edge loop model, which is not built yet. They stand on the pending list.
+Cold lock, relock, bandwidth and phase margin come from the loop model of section 7 driven by the RTL of section 6. Cold lock is taken from the release of rst_n, with the band at mid-code and Vtune preset, until the timing error stays within 5 ps, at 392, 404 and 408 MHz and in the relock case at 400 MHz. Relock follows 100 us of standby at 105 C, with Vtune drooping by the fitted leakage.
 
 6. Control logic
 ================
 
-The control logic is not built yet. It will run on clk_ref4 with the states RESET, PRESET, SEARCH, FLL, HANDOVER, LOCKED, STANDBY and WAKE, and it must keep the rules below, which came from reviewing the plan.
+The control logic (rtl/pinsampler_logic.sv) is synthesisable SystemVerilog clocked by clk_ref4, the 100 MHz output of the reference divide-by-4. It starts the loop from reset, searches the band, hands over from the helper to the sub-sampling detector, watches the lock and keeps the band through standby. The controller of the converter reaches it through a register bus timed by pclk, a copy of clk_ref4 brought out as a port.
 
-* The feedback count crosses into clk_ref4 in Gray code. A second upper count is kept on the opposite clk_fb4 edge, and the sampled Johnson bits of the feedback divide-by-4 select whichever copy is stable, so a sample taken between a low-bit and an upper-bit change never reads four counts low.
-* The band search uses the rule "count at least 1020", so that Vtune lands near 0.6 V rather than just above the vtmon threshold, and a loss of lock raised by vtmon always steps the band in FLL.
-* The register bus is timed by a buffered clk_ref4 that is brought out as a port, and the flow constrains the bus against that port.
-* When two band steps in FLL do not bring Vtune inside the vtmon window, PRESET and SEARCH run once more before cal_fail is set. A wake from standby goes to PRESET unless the kept band had reached lock.
-* A difference of one count between the reference and feedback counts is never an error. Loss of lock is a difference of two counts or a vtmon trip.
+6.1 Sequence
+------------
 
-7. Area
+The sequencer moves through the states below. Times are at fref = 400 MHz, so one clk_ref4 cycle is 10 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Analog controls
+     - Leaves when
+   * - 0
+     - RESET
+     - everything off, dividers in reset
+     - enable is set and standby is low
+   * - 1
+     - PRESET
+     - VCO on, preset holds Vtune at 0.6 V, band 1000
+     - 50 cycles (0.5 us) have passed, the dividers are released after 7
+   * - 2
+     - SEARCH
+     - VCO on, preset
+     - four trial bits are decided, 272 cycles each (10.88 us)
+   * - 3
+     - FLL
+     - helper pump on, vtmon on
+     - vtmon reads inside its window 50 cycles after entry; a trip steps the band
+   * - 4
+     - HANDOVER
+     - helper pump on, flag cleared and watched
+     - the dead-zone flag stays low for 66 cycles; a flag returns to FLL
+   * - 5
+     - LOCKED
+     - sampler pump on, helper off, drivers on
+     - a loss of lock or a vtmon trip returns to FLL
+   * - 6
+     - STANDBY
+     - everything off except the kept band; Vtune droops on the filter
+     - standby is released
+   * - 7
+     - WAKE
+     - VCO on, dividers released after 7 cycles, sampler pump on
+     - 11 cycles (0.11 us), then LOCKED with locked asserted 0.5 us later
+   * - 8
+     - FAIL
+     - everything off, cal_fail set
+     - enable is cleared
+
+The enables are decoded from the next state and registered, so the helper pump and the sampler pump change on the same clk_ref4 edge and never run together.
+
+The band search is binary from code 1000. Each trial bit waits 16 cycles for the VCO and counts feedback edges over a 256-cycle window. The VCO is fast enough when the count is at least 1020 of the 1024 expected at exactly 24 fref, and code 0 is the highest band, so a fast trial keeps its bit set. The rule at 1020 rather than 1024 centres Vtune near 0.6 V in the chosen band.
+
+In FLL, vtmon is read 50 cycles after entry. A trip moves the band one code toward the target, at most twice. A third step, a step past an end code or 800 cycles in FLL and HANDOVER together send the sequence back through PRESET and SEARCH once more, and only a second failure sets cal_fail. A loss of lock raised by vtmon in LOCKED also steps the band. A wake from standby goes to WAKE only when the kept band had reached lock, and to PRESET otherwise.
+
+6.2 Counting and lock detection
+-------------------------------
+
+The feedback count is a Johnson divide-by-4 (fb_q0 and fb_q1 from the analog top level) below a Gray-coded upper count on clk_fb4. The upper count is also captured on the opposite clk_fb4 edge, and the Johnson bits sampled on clk_ref4 select whichever copy was stable, so a sample taken between a low-bit change and an upper-bit change never reads four counts low.
+
+In LOCKED the running difference between the feedback count and four counts per clk_ref4 cycle is watched. A difference of one count either way is the ambiguity of the crossing and never an error. A difference of two counts is a loss of lock. locked is asserted after four clean windows of 64 cycles. A watchdog on clk_fb4 sets ref_lost after 16 clk_fb4 cycles without a clk_ref4 toggle, clears locked, and the sequence returns to FLL when the reference comes back.
+
+6.3 Ports
+---------
+
+The logic's ports are listed below. The analog controls carry the names of the ports of the analog top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rst_n
+     - in
+     - asynchronous reset, released synchronously on each clock
+   * - standby
+     - in
+     - standby request, ORed with the register bit
+   * - clk_ref4, clk_fb4, fb_q0, fb_q1
+     - in
+     - divided reference, divided feedback and its Johnson bits
+   * - vt_low, vt_high, fll_flag
+     - in
+     - vtmon outputs and the helper's dead-zone flag, synchronised inside
+   * - band[3:0], preset, bias_en, vco_en, sspd_en, fll_en, fll_clr, drv_en, div_rst, vtmon_en
+     - out
+     - analog controls
+   * - locked, cal_fail, ref_lost
+     - out
+     - status
+   * - pclk
+     - out
+     - bus clock, clk_ref4 passed through for a buffer in the flow
+   * - psel, penable, pwrite, paddr[3:0], pwdata[15:0], prdata[15:0]
+     - in, out
+     - register bus, no wait states
+
+6.4 Registers
+-------------
+
+The register map is given below. Unused addresses and bits read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Field
+     - Access
+     - Reset
+   * - 0x0
+     - CONTROL
+     - 0, 1, 2, 7:4
+     - enable, standby, override, manual_band
+     - rw
+     - 1, 0, 0, 1000
+   * - 0x1
+     - STATUS
+     - 3:0, 7:4, 8, 9, 10
+     - state, band, locked, cal_fail, ref_lost
+     - ro
+     - 0
+   * - 0x2
+     - COUNT
+     - 11:0
+     - feedback count of the last search window
+     - ro
+     - 0
+   * - 0x3
+     - EVENTS
+     - 0, 1, 2
+     - reference lost, lock lost, second search
+     - w1c
+     - 0
+
+With override set the search is skipped and manual_band is used, and a vtmon trip goes straight to FAIL.
+
+7. Loop model
+=============
+
+The loop model (model/) advances the PLL one reference period at a time. It holds no time step of its own: between charge events the filter and the pump's poles form one linear system, which is propagated exactly. The same fitted parameters drive the RTL testbench (cold lock, relock, band choice) and the linear loop (bandwidth and phase margin).
+
+7.1 Equations
+-------------
+
+The VCO phase φ is counted in cycles. The reference edge t_k samples it, and the held differential voltage is
+
+    v_h(k) = G · a(b, Vt) · sin(2π φ(t_k)) + v_os
+
+where G is the held gain, v_os the held offset and a(b, Vt) the tank amplitude in band b at Vtune Vt relative to the amplitude at which G was fitted. With the reference stopped, the hold capacitors keep the last sample.
+
+The pump's static current I_s(v) is a fitted cubic in the held voltage. The pump sees v_h for the hold part D of the period and a shorted input for the rest, and its output passes two real poles τ_1 and τ_2 into vtune. Over a steady period the mean current is Ī(φ) = D · I_s(G a sin(2π φ) + v_os) + (1 − D) · I_s(0). The stable lock points are the phases where Ī(φ) falls through zero as φ rises, and the detector gain is K_pd = |dĪ/dφ| / 2π. A pump offset larger than the swing of Ī leaves no lock point.
+
+The filter has R1 from vtune to the zero node, C1 on the zero node and C2 on vtune:
+
+    C2(Vt) · dVt/dt = i_pump + i_helper + i_leak − (Vt − Vz) / R1
+    C1 · dVz/dt     = (Vt − Vz) / R1
+
+C2 holds the varactors' share and is a table in Vt. While preset is asserted, the preset level drives the zero node through its switch resistance.
+
+The VCO frequency is F(b, Vt), interpolated in a 16 by 49 table (code 0 is the highest band), and φ is its integral. A feedback edge falls every 24 VCO cycles. The first edge after div_rst is released comes after 0 to 24 cycles, drawn from a seeded generator.
+
+The helper is a tri-state pfd. A pulse of width w passes the helper current I_h for w − t_dz only, and any pulse that passes charge sets the sticky fll_flag, which fll_clr clears. In standby only the leakage i_leak(Vt) reaches vtune, so Vtune droops at about i_leak / (C1 + C2).
+
+The open-loop gain at an operating point is
+
+    L(s) = K_pd · H_p(s) · Z(s) · 2π Kvco / s · exp(−s / (2 f_ref))
+
+with Z(s) the filter's impedance, H_p(s) the two pump poles and the exponential standing for the hold of half a reference period on average. No divider sits in the loop. The bandwidth is the closed-loop −3 dB frequency of L / (1 + L), and the phase margin is taken at the unity-gain crossover of L.
+
+7.2 Fitted values
+-----------------
+
+Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values of `signoff sim signoff/pinsampler.toml model --corner CORNER` on the schematics (slow with --at temp=105, which is its own temperature). The 105 C runs of tt and fast feed the relock row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt 27 C
+     - slow 105 C
+     - fast -40 C
+     - tt 105 C
+     - fast 105 C
+   * - Kvco in band 8 at 0.6 V (MHz/V)
+     - 197
+     - 181
+     - 222
+     - 196
+     - 222
+   * - held gain G (mV)
+     - 143.0
+     - 125.6
+     - 147.0
+     - 152.0
+     - 189.1
+   * - pump slope (uS)
+     - 87.6
+     - 78.1
+     - 88.0
+     - 91.6
+     - 98.6
+   * - pump poles (ns)
+     - 0.56, 3.97
+     - 0.66, 4.74
+     - 0.43, 3.41
+     - 0.55, 4.42
+     - 0.46, 3.95
+   * - K_pd (uA/rad)
+     - 6.27
+     - 4.92
+     - 6.45
+     - 6.97
+     - 9.29
+   * - R1 (kohm), C1 (pF)
+     - 3.99, 35.1
+     - 4.45, 38.6
+     - 3.57, 31.6
+     - 4.05, 35.1
+     - 3.65, 31.6
+   * - C2 at 0.2 and 1.0 V (pF)
+     - 1.09, 0.90
+     - 1.14, 0.96
+     - 1.04, 0.86
+     - 1.10, 0.92
+     - 1.06, 0.89
+   * - standby leakage (nA)
+     - 0.03
+     - 0.10
+     - 0.06
+     - 0.15
+     - 0.32
+   * - helper dead zone (ps), current (uA)
+     - 154, 414
+     - 264, 332
+     - 97, 392
+     - 171, 551
+     - 118, 660
+   * - preset level (V)
+     - 0.597
+     - 0.583
+     - 0.621
+     - 0.607
+     - 0.635
+
+The loop figures of those runs are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cold_lock_us
+     - relock_us
+     - bandwidth (MHz)
+     - phase margin (deg)
+     - CPU (s)
+   * - tt 27 C
+     - 14.23
+     - 0.340
+     - 7.30 to 9.31
+     - 59.7
+     - 243
+   * - slow 105 C
+     - 13.54
+     - 0.365
+     - 6.10 to 8.81
+     - 59.5
+     - 252
+   * - fast -40 C
+     - 14.20
+     - 0.352
+     - 6.63 to 8.21
+     - 59.0
+     - 229
+   * - tt 105 C
+     - 12.97
+     - 0.312
+     - 8.26 to 10.69
+     - 58.0
+     - 219
+   * - fast 105 C
+     - 13.53
+     - 0.275
+     - 10.79 to 12.94
+     - 56.4
+     - 244
+
+The bandwidth rows are judged at each corner's own temperature. Note that fast at 105 C reaches 12.94 MHz, over the 12 MHz of the bandwidth row, because its tank amplitude and with it K_pd are the largest of all runs. This is not a corner of the sign-off, and it stands on the pending list.
+
+The model holds no noise, so it gives no jitter yet. The loop follows a moving reference up to about K_pd Kvco / (C1 + C2), 35 MHz/us at the VCO at tt, and slips cycles above it.
+
+8. Area
 =======
 
 No block is drawn yet, so no area is given. The sspd is the first block to be drawn.
 
-8. Verification
+9. Verification
 ===============
 
 Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes the locked limits unchanged and adds the project's own rows. Its benches are listed below.
@@ -221,27 +659,61 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - Rows
    * - vco
      - deck
-     - 16 bands at Vtune 0.2, 0.6 and 1.0 V with the bias block, the switching sspd and cml_div2 on the tank
-     - vco_low_end, vco_high_end, band_overlap, vco_breakdown
-   * - loop
-     - command
-     - band search and Vtune at the corner, the top level's operating point with Vtune held, then 250 ns of the whole transistor loop with the sampler pump on
-     - lock_typical, lock_corners, lock_count, power, model_agreement
+     - 16 bands and a Vtune sweep with the bias block, the switching sspd, both dividers, the drivers with their trees and the Q dummy on the tank
+     - vco_low_end, vco_high_end, band_overlap, vco_breakdown, vco_gate_stress, coil_q and the three cold rows
    * - dzpump
      - deck
-     - pfd and dzpump from refbuf edges, offset swept by bisection on both signs
-     - deadzone
+     - pfd and dzpump on the bias block, fed by refbuf and the tspc_div6 feedback, with the sampler on ck_ref; dead zone by bisection on both signs, switch kick
+     - deadzone, helper_kick
    * - tspc_div6
      - deck
-     - cml2cmos and tspc_div6 started from each of the 8 states, loaded by tspc_div4 and a pfd input
-     - div6_start, div6_ratio
+     - bias, cml_div2 and cml2cmos ahead of tspc_div6, started from each of its 8 states, loaded by the pfd, tspc_div4 and standard-cell inputs
+     - div6_start, div6_ratio, div6_start_cold, tspc_lv_max
    * - quadrature
      - deck
-     - VCO, bias, sspd, both dividers and both drivers into four clock trees, at the corners and in 20 mismatch samples
-     - quadrature_corners, quadrature_mismatch
+     - VCO, bias, sspd, both dividers, the Q dummy and both drivers into four clock trees, at the corners and in 20 mismatch samples
+     - quadrature_corners, quadrature_mismatch, quadrature_cold
+   * - pump_enable
+     - deck
+     - sspd, refbuf, loopfilter and bias with zero input while the pump is enabled
+     - pump_enable_step
+   * - leakage
+     - deck
+     - standby operating point with every block's vtune pin on its own source, at 0.2, 0.6 and 1.0 V
+     - vtune_leakage, vtune_leakage_hot
+   * - loop
+     - command
+     - the settling run and the ten-cycle run of section 5, and the model against both
+     - lock_typical, lock_corners, lock_count, lock_drift, ten_cycle_count, ten_cycle_correction, model_agreement, power
+   * - model
+     - command
+     - the fit of section 7 at the corner, the RTL on the model from reset, and the linear loop
+     - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin
+   * - logic
+     - command
+     - 16 cocotb cases of the RTL on Icarus around the nominal model, and a reset test
+     - logic_bench, logic_search_fails, logic_reset
 
-The planted fault tests/faults/no_deadzone_delay.patch ties the dead-zone gates to the undelayed pulses. It must fail the deadzone row, and it does.
+The logic bench runs the RTL under cocotb on Icarus around the loop model with its typical parameters (model/nominal.json, written by the fit). Its cases are cold lock at 392, 400 and 408 MHz, relock, standby during SEARCH, a reference beyond reach on each side, an FLL time-out, a stopped reference, a vtmon loss, a reference step across the range, a band step, handover, the Gray crossing with the low bits delayed against the upper bits, a sweep of the feedback offset in lock and the register bus. The reset test checks that no output is unknown after reset.
 
-The measurement code of the loop bench (benches/loopmeasure.py) has 37 pytest cases with known answers: a sine at exactly 24 fref, a known timing modulation, signals at 12 and 48 fref, inverted signals and swapped edges, unequal values in both orders, and missing, empty or garbled input, which must fail.
+The planted faults are patches that the sign-off applies to a copy of the tree. Each must fail its row.
 
-Every open row and every part not built yet stands in signoff/pending with its reason. The block benches have not been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply), except the bias block's own development deck.
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it plants
+     - Row it must fail
+   * - no_deadzone_delay
+     - the dead-zone gates tied to the undelayed pfd pulses
+     - deadzone
+   * - band_search
+     - the band search's comparison inverted
+     - logic_bench
+   * - pump_mirror
+     - the sink mirror of the sampler pump at twice its width, which removes the lock point
+     - cold_lock
+
+The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input) and the logic harness.
+
+Every open row and every part not built yet stands in signoff/pending with its reason.

@@ -84,7 +84,13 @@ Each note gives a failure met while the first transistor loop was built, its cau
    A three-high output stack behind a reset device stalled the held node. Reset moved to the precharge node, the output stack was cut to two devices and the gate of the feedback logic was made smaller.
 
 4.2 Clock feedthrough above 1.32 V
-   The held outputs of the TSPC stages overshoot to about 1.43 V at tt for a few picoseconds, as the kit's own flip-flop does. This is not yet mended.
+   The TSPC stages put 1.45 V across a thin-oxide device at tt. When the clock falls, the node between MN2 and MN3 is left floating at ground and the clock pulls it to -0.24 V through MN3's overlap, and qb0 is lifted to 1.35 V, which its keeper cannot bleed back within a cycle. Precharging that node from the clock and shortening the keepers brought the stress to 1.32 V at tt, but broke the operating point and the count at slow and -40 C. This is not yet mended.
+
+4.3 Divide-by-6 counting by 7 at slow and -40 C
+   The 1 um output pull-up could not lift qb past the inverter threshold within a high clock phase against the keeper, so the keeper restored the old state when the clock fell. The pull-up is 2 um.
+
+4.4 Divider deck without an operating point at slow and -40 C
+   The deck skipped the first Newton step (noopiter) because that step returned NaN at fast and -40 C. Once the bias block's npn ran without self-heating, the plain search converged at every corner, while noopiter left the search at NaN at slow and -40 C. The deck uses the plain search.
 
 5. Reference buffer and helper
 ==============================
@@ -102,7 +108,13 @@ Each note gives a failure met while the first transistor loop was built, its cau
    The replica was unarmed at power-up, so the first pulse passed. en now holds the replica in reset and arms it on its rising edge.
 
 5.5 Charge-sharing kick of the helper pump
-   Each time a switch opens the pump moves 25 to 30 fC whatever the pulse width. This is not yet mended; steering the current to a dummy node while off would remove it.
+   Switching the pump current itself made every opening switch recharge a tail node that had collapsed to its rail, so the pump moved 25 to 30 fC whatever the pulse width. The 400 uA is now steered between each vtune switch and a matched dummy switch, both tails stay near Vtune, and half-size compensating devices take back the channel charge. The kick is 1.8 to 5.5 fC over the corners.
+
+5.6 Helper leakage into vtune in standby
+   The thin-oxide vtune switches had their inner nodes parked at the rails, so each held the full Vtune-to-rail voltage and leaked 8 nA at tt and 51 nA at fast at 105 C. The dummy node is now held at Vtune by a follower, and in standby both current sources are cut at their supply end, so every device on vtune sits near zero drain-source voltage. The helper leaks 0.17 nA at fast and 105 C. At the low supply the follower stops 53 mV below Vtune = 1.0 V and the leakage rises to 1.64 nA, which is not yet mended.
+
+5.7 Helper bench measuring an unsettled pump
+   The bench measured the cycle right after enable, while the dummy follower was still settling. The pump is now enabled through the operating point, and a first pfd cycle arms the replica flip-flops before the measured cycle.
 
 6. Bias and monitor
 ===================
@@ -119,17 +131,41 @@ Each note gives a failure met while the first transistor loop was built, its cau
 6.4 Operating point failing in mismatch samples
    In 4 of 20 quadrature samples the operating point stopped at the bias core's npn. The start-up device's pull-up was smaller than gmin while the operating point was continued from gmin stepping, so the core could stay at zero current. A 0.3 uA trickle into the PTAT core and a stronger start-up device remove the zero-current state, and every sample converges. A Vbe over rppd branch keeps the CML tail outputs at 100 uA over temperature.
 
+6.5 Decks stopping at the bias core's npn
+   The bias core solves only through gmin stepping. During that stepping its npn's self-heating nodes went to NaN, and once there every later stepping failed, so the standby deck at fast and 105 C and the pump-enable deck at slow and -40 C had no operating point. These npn dissipate little and self-heat by 0.4 K at most, so they run with selft=0, which moves the outputs by 0.8 % at most.
+
+6.6 Disabled bias drawing 15.7 uA
+   With en low, node dx had no DC path and the solver left it at 1.2 V, so Q5 drew 15.7 uA from vdd25. MD7 clamps dx to vss while the block is disabled.
+
 7. Closed loop
 ==============
 
 7.1 Operating point of the whole top level
-   With the sampler pump on and Vtune free, gmin and source stepping fail after minutes, because the pump input floats on the hold capacitors and the bias core's self-heated npn runs away. The loop bench finds the operating point with Vtune held and the pump off, then starts the loop from it with uic.
+   With the sampler pump on and Vtune free, gmin and source stepping failed after minutes, because the pump input floats on the hold capacitors. Every transistor start of the loop bench now solves its operating point with Vtune, the filter's zero node, the sampler's hold nodes and a 3 mV tank split held by .ic, without uic, and releases them at the start.
 
 7.2 Simulation time of the whole loop
-   The top level holds 543 MOS devices of the kit's PSP model, 68 npn13G2 and 87 rppd. Each Newton iteration costs about 10 ms, so 250 ns at 3 ps steps took 55 minutes of CPU at tt in the sign-off run. Half of the MOS devices sit in the pfd and dzpump, built from kit flip-flops.
+   The top level holds 543 MOS devices of the kit's PSP model, 68 npn13G2 and 87 rppd, and the whole loop took 55 minutes of CPU at tt. The sign-off therefore runs the settling run with a behavioural oscillator and dividers, and ten cycles on transistors. The whole loop from lock with a 30 ps error now settles in 130 ns and takes 45 CPU minutes at tt.
 
-7.3 Loop bench at slow and fast
-   At slow the top level finds no operating point even with Vtune held, and a start from the oscillator deck's operating point stops at its first time point. At fast the oscillator deck stops 18 ps into its first transient. Both failures name the npn of the bias core. This is not yet mended, so the loop is measured at tt only.
+7.3 Settling run at 7.7 CPU seconds per nanosecond
+   The XSPICE dividers of the settling run cut the truncation tolerance to 1, and the run saved every node. The dividers feed only the pfd and the helper, which is off in that run, so the run sets xtrtol to 7, limits the step to 10 ps and saves only what it reads. It costs 3.7 s per ns, and the lock timing moves by 0.2 ps against a 6 ps step.
 
-7.4 Band choice of the loop bench
-   Picking the band nearest the target at 0.6 V chose band 3 at slow, which needs Vtune above 1.0 V, where the varactor has almost no gain. The bench takes the nearest band above the target, so Vtune lands below 0.6 V on the steep side.
+7.4 Reference edge 1.8 ps late
+   The repeated pwl source of ngspice put the rising edge of its 60th period 1.8 ps late, which showed as a 1 ps timing jump at 150 ns in every settling run. The reference is written out period by period.
+
+7.5 Band search missing the last crossing at fast
+   The oscillator runs ended 0.1 ns after their counted period, less than one VCO period, so at fast the last crossing of band 10 fell outside the run and the bench read the band as not oscillating. The runs end 0.15 ns after the period.
+
+7.6 Top level without an operating point at slow and fast
+   At the first Newton iteration an npn self-heating node received NaN, and dynamic gmin, true gmin and source stepping then all failed. At fast the run only converged through the transient operating point, which drops every .ic hold, so Vtune came out at 0.125 V and the bench saw a VCO 34 MHz slow. The top-level decks skip the first iteration and step gmin by a factor of 3 (noopiter, gminfactor=3), which converges at every corner and gives the same operating point at tt within 1e-16 V. The bench fails any run that falls back to the transient operating point. The settling deck keeps the plain search where it converges, because the stepped search leaves the pfd's up flip-flop in another state at tt.
+
+7.7 Phase margin of 50 degrees with the new varactor
+   With the first filter (R1 5 kohm, C1 20 pF, C2 0.8 pF) and the new Kvco, the model gave 50.2 degrees and 12.3 MHz at tt, because the zero at 1.6 MHz sat close to the crossover and the pump's second pole near 4 ns takes about 8 degrees there. R1 is 4.0 kohm and C1 35 pF, which puts the zero at 1.1 MHz and gives 59 to 60 degrees and 6.1 to 9.3 MHz at the corners. A 56 pF C1 gave 62.6 degrees, but the loop then slipped cycles on the logic bench's reference ramp of 1 MHz/us, so C1 stays at 35 pF.
+
+8. Loop model
+=============
+
+8.1 Slow corner failing the VCO fit
+   At about 8.9 GHz the window after settling held only 5 rising crossings where 6 are needed, and the fit read the band as dead. The oscillator runs of the fit last 1.65 ns, and a swing floor of 10 mV catches a VCO that really stops.
+
+8.2 Fault run printing no figure
+   With the pump mirror planted, the detector had no lock point and the bench skipped the RTL runs, so no row had a figure. The runs always go ahead, and a run that never settles prints its full length, 65 us for cold lock and 5 us for relock.

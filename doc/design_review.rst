@@ -121,3 +121,73 @@ A second reading of the plan found the cases below. All of them concern the cont
      - When two band steps are not enough, PRESET and SEARCH run once more before cal_fail, and a wake goes to PRESET unless the kept band had reached lock.
      - model with the RTL stepping the reference across the range; logic case of standby during SEARCH
      - no
+
+3. Review of the first transistor loop
+======================================
+
+The first loop, locked at tt only, was read at a design review: its netlists, benches, lock waveform and open items, with short single-block runs to confirm each case. The findings and their repairs are listed below. Figures are from the schematic, in the bench named in the last column at the corner given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The loop bench stopped at slow (no operating point) and at fast (first transient), and 4 of the 20 quadrature mismatch samples stopped at the bias core's npn.
+     - blocks the corners
+     - The oscillator deck's kick is 5 mV instead of 0.2 V. The TSPC stages keep their dynamic nodes on keepers, so the top level's operating point converges with static clocks. The bias core's npn run with selft=0 (they self-heat 0.4 K at most), which removes the NaN that their thermal nodes carried into every later stepping, and a 0.3 uA trickle removes the core's zero-current state. A disabled bias block no longer floats node dx. The loop bench's top-level decks skip the first Newton iteration and step gmin by a factor of 3, and fail a run that falls back to the transient operating point, which drops the .ic holds. The quadrature samples' failure at -40 C is reduced to 1 of 20 and stays open.
+     - loop bench at tt, slow and fast; quadrature_mismatch over 20 samples; pump_enable and leakage from a plain operating point at every corner
+   * - F1b
+     - The tt loop run started with uic, the sampler's pg node at 0 V, and Vtune jumped from 0.441 to 0.77 V, slipping two cycles.
+     - distorts the loop figures
+     - Every transistor start of the loop bench is solved as an operating point with Vtune and the filter's zero node held by .ic, no uic, dividers in reset, and released from there.
+     - ten-cycle run of the loop bench (start error 32 ps at tt) and the whole run of make loop
+   * - F2
+     - A free-running VCO 1.9 MHz off 24 fref passed residual_ps (4.95) and cycles_per_ref (24.0048).
+     - passes an unlocked loop
+     - The loop bench prints the fitted timing drift over the window in ps per reference cycle.
+     - row lock_drift (at most 0.1 ps per cycle) at every corner; pytest case with a VCO 2 MHz off, which must fail
+   * - F3
+     - With zero input, enabling the sampler pump dipped Vtune by 71 mV and left it 10 mV low.
+     - disturbs handover and wake
+     - The pump bias stays on while the pump is off, and its current is steered into a dummy node that follows Vtune, so enable only moves the current.
+     - pump_enable bench, row pump_enable_step (at most 5 mV) at every corner
+   * - F4
+     - In standby 5.0 nA leaked into vtune at tt 105 C and 32.5 nA at fast 105 C, mostly through the dzpump's thin-oxide switches.
+     - misses relock
+     - The dzpump steers its current between each vtune switch and a dummy switch held at Vtune by a follower, and in standby both sources are cut at their supply end, so every device on vtune sits near zero drain-source voltage.
+     - leakage bench, rows vtune_leakage and vtune_leakage_hot; the model's relock row takes its droop from the fitted leakage
+   * - F5
+     - The quadrature bench measured a start-up transient (78 degrees at 3 ns, 19 at 11.6 ns), and a balanced start still left 5 to 7 degrees from clock-pair offset.
+     - misses quadrature
+     - The bench starts from a defined state and fails a sample whose trees have not settled. The divider's clocks are capacitor-coupled onto bases biased from one shared node, matched devices are repeated instances, and a biased dummy divider loads Q.
+     - quadrature_mismatch over 20 samples and quadrature_corners
+   * - F6
+     - Kvco was about 330 MHz/V below Vtune 0.6 V and 14 to 28 MHz/V above 0.7 V, where the band search leaves the loop.
+     - misses bandwidth
+     - Six varactor sections a side, gates AC-coupled and biased from a vdd25 ladder of 0.95 to 2.0 V, channels on Vtune. The loop filter was re-sized for the new Kvco (R1 4.0 kohm, C1 35 pF, C2 0.6 pF).
+     - model rows bandwidth_low, bandwidth_high and phase_margin at every corner; vco_gate_stress
+   * - F7
+     - vco.sp loaded the dividers with ideal 20 fF, dzpump.sp drove the pfd from a second refbuf with 75 fF for the sampler, tspc_div6.sp was clocked by ideal sines.
+     - hides loading
+     - Each bench carries its real neighbouring cells: the divider, drivers, trees and Q dummy on the tank; bias, sampler, tspc_div6 feedback and tspc_div4 around the helper; bias, cml_div2 and cml2cmos ahead of the divider.
+     - the vco, dzpump and tspc_div6 benches
+   * - F8
+     - The coil's Q was 10.9 at 27 C, 8.5 at 105 C and 14.4 at -40 C.
+     - misses the coil's range
+     - The coil model carries the resistance coefficient of a conductor in skin effect and a substrate loss branch, giving 10.4 to 11.5 over temperature.
+     - row coil_q (10 to 12) at every corner
+   * - F9
+     - TSPC outputs overshot to 1.43 V, the helper pump kicked 25 to 30 fC at every switch opening, and the dzpump bench had an ideal bias.
+     - stresses devices, disturbs FLL
+     - The helper pump steers its current with compensating switches (kick 1.8 to 5.5 fC) and its bench runs on the bias block. The TSPC overshoot comes from the y node of each stage, left floating and pulled below ground by clock feedthrough, and is not mended.
+     - row helper_kick (at most 8 fC); dzpump bench; tspc_div6.lv_max_v with row tspc_lv_max, open on the pending list
+   * - F10
+     - At ss, low supplies and -40 C the vco bench stopped in 54 of 74 transients, tspc_div6 counted by 7 or failed its operating point, and the quadrature bench had no operating point.
+     - blocks the cold corner
+     - The vco deck runs every point at slow and -40 C. The TSPC output pull-up is 2 um, so the stage lifts its output against the keeper in one clock phase. The divider deck searches its operating point without noopiter. The quadrature bench starts at slow and -40 C.
+     - rows vco_low_end_cold, vco_high_end_cold, band_overlap_cold, div6_start_cold and quadrature_cold on the slow corner at -40 C
