@@ -202,43 +202,43 @@ The table gives the figures against their limits.
    * - loop settled timing error, last 20 reference cycles (ps)
      - 1.878
      - 2.294
-     - see section 5
+     - 1.888
      - at most 5
      - loop, settling run
    * - timing drift in lock (ps per reference cycle)
      - 0.0494
      - 0.0282
-     - see section 5
+     - 0.0450
      - at most 0.1
      - loop, settling run
    * - VCO cycles per reference cycle, last 20 cycles
      - 24.00045
      - 23.99965
-     - see section 5
+     - 24.00052
      - 23.99 to 24.01
      - loop, settling run
    * - VCO cycles in ten reference cycles from a 30 ps error
      - 239.893
      - 239.906
-     - see section 5
+     - 239.896
      - 239.5 to 240.5
      - loop, ten-cycle run
    * - correction of the timing error in ten cycles (%)
      - 34.7
      - 29.1
-     - see section 5
+     - 33.5
      - at least 10
      - loop, ten-cycle run
    * - model against the transistor runs (%)
      - 8.5
      - 7.6
-     - see section 5
+     - 6.8
      - at most 20
      - loop
    * - power of both supplies with output drive (mW)
      - 71.71
      - 62.01
-     -
+     - 82.26
      - at most 120
      - loop, settling run
    * - cold lock (us)
@@ -332,13 +332,13 @@ The loop bench runs two shorter runs at each corner in place of the whole transi
 
 The loop model is fitted to the same corner and run from the same phase step, and its timing error is compared with both runs (model_error_pct). At tt the settling run picked band 6 with Vtune settling at 0.371 V, and took 924 CPU seconds, and the whole bench 1761. At slow it picked band 2 at 0.383 V and took 1484 CPU seconds in all.
 
-At fast the loop bench stopped in the operating point of its top-level decks before these repairs, and its run with them is recorded below when it has finished.
+At fast it picked band 11 at 0.365 V and took 2522 CPU seconds, 1516 of them in a settling run of 283 ns. The fast figures come from the loop bench in the sign-off run of .ci/run on a clean clone of this tree, and the tt and slow figures from `signoff sim` runs that the same sign-off run repeated with the same results.
 
 The figure below shows the lock transient of the tt settling run (doc/plots/plot_lock.py on its trace).
 
 .. image:: plots/lock_transient.png
 
-The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematics of this commit except the dzpump's low-supply standby repair) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %. The run took 2721 CPU seconds. The runs at slow and fast are recorded below when they have finished.
+The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematics of this commit, with the loop bench as it was before its top-level decks stepped gmin, which gives the same operating point at tt within 1e-16 V) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %. The run took 2721 CPU seconds. The whole runs at slow and fast (`make loop-corners`) were started on this tree but had not finished when this datasheet was written, so the whole loop is measured at tt only.
 
 Cold lock, relock, bandwidth and phase margin come from the loop model of section 7 driven by the RTL of section 6. Cold lock is taken from the release of rst_n, with the band at mid-code and Vtune preset, until the timing error stays within 5 ps, at 392, 404 and 408 MHz and in the relock case at 400 MHz. Relock follows 100 us of standby at 105 C, with Vtune drooping by the fitted leakage.
 

@@ -37,12 +37,12 @@ The figures below come from the schematic netlists (no layout is drawn yet). Eac
 | Quadrature error, worst of 20 mismatch samples (deg) | 1.794 | | | at most 2 | quadrature |
 | Vtune step at pump enable (mV) | 0.892 | 0.948 | 1.174 | at most 5 | pump_enable |
 | Standby leakage into vtune (nA) | 0.029 | 0.097 | 0.056 | at most 1 | leakage |
-| Settled timing error, last 20 reference cycles (ps) | 1.878 | 2.294 | not measured | at most 5 | loop, settling run |
-| Timing drift in lock (ps per reference cycle) | 0.0494 | 0.0282 | not measured | at most 0.1 | loop, settling run |
-| VCO cycles per reference cycle | 24.00045 | 23.99965 | not measured | 23.99 to 24.01 | loop, settling run |
-| Error removed in ten reference cycles (%) | 34.7 | 29.1 | not measured | at least 10 | loop, ten-cycle run |
-| Model against the transistor runs (%) | 8.5 | 7.6 | not measured | at most 20 | loop |
-| Power, both supplies with output drive (mW) | 71.71 | 62.01 | | at most 120 | loop, settling run |
+| Settled timing error, last 20 reference cycles (ps) | 1.878 | 2.294 | 1.888 | at most 5 | loop, settling run |
+| Timing drift in lock (ps per reference cycle) | 0.0494 | 0.0282 | 0.0450 | at most 0.1 | loop, settling run |
+| VCO cycles per reference cycle | 24.00045 | 23.99965 | 24.00052 | 23.99 to 24.01 | loop, settling run |
+| Error removed in ten reference cycles (%) | 34.7 | 29.1 | 33.5 | at least 10 | loop, ten-cycle run |
+| Model against the transistor runs (%) | 8.5 | 7.6 | 6.8 | at most 20 | loop |
+| Power, both supplies with output drive (mW) | 71.71 | 62.01 | 82.26 | at most 120 | loop, settling run |
 | Cold lock (us) | 14.23 | 13.54 | 14.20 | at most 20 | model |
 | Relock after 100 us of standby at 105 C (us) | 0.312 | 0.365 | 0.275 | at most 1.0 | model |
 | Closed-loop bandwidth over 392 to 408 MHz (MHz) | 7.30 to 9.31 | 6.10 to 8.81 | 6.63 to 8.21 | 5 to 12 | model |
