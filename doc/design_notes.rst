@@ -169,3 +169,6 @@ Each note gives a failure met while the first transistor loop was built, its cau
 
 8.2 Fault run printing no figure
    With the pump mirror planted, the detector had no lock point and the bench skipped the RTL runs, so no row had a figure. The runs always go ahead, and a run that never settles prints its full length, 65 us for cold lock and 5 us for relock.
+
+8.3 Fit stopping on a recovered operating point
+   With the bias block's npn at selft=0, the Vtune runs of the fit at slow and at 105 C print a singular-matrix warning inside the dynamic gmin stepping, which then completes. The fit counted only a warning just before the stepping as recovered, so the bench stopped. A warning followed by a completed gmin stepping is now accepted in either order, and every other warning still fails the run.

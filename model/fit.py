@@ -91,12 +91,12 @@ def trouble(text):
     """The first line of an ngspice log that shows a failed analysis, or None.
 
     A singular matrix met while seeking the operating point is not a failure
-    when the gmin stepping that ngspice starts on it completes, because the
-    point is then solved.
+    when the gmin stepping that ngspice starts on it, or is already running,
+    completes, because the point is then solved.
     """
     for match in re.finditer(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", text):
         line = match.group(0)
-        recovered = re.match(r"\s*Note: Starting dynamic gmin stepping\s*\n\s*Note: Dynamic gmin stepping completed",
+        recovered = re.match(r"\s*(Note: Starting dynamic gmin stepping\s*\n)?\s*Note: Dynamic gmin stepping completed",
                              text[match.end():])
         if "singular matrix" in line.lower() and line.lstrip().lower().startswith("warning") and recovered:
             continue

@@ -520,6 +520,10 @@ def test_a_deck_that_stops_fails(tmp_path):
     ("No. of Data Rows : 3\nError: no such vector v(out)\n", True),
     ("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n", True),
     ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", False),
+    ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node q1\n\n"
+     "Note: Dynamic gmin stepping completed\n", False),
+    ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node q1\n\n"
+     "Warning: Dynamic gmin stepping failed\n", True),
 ])
 def test_log_trouble_allows_only_a_recovered_operating_point(log, fails):
     assert (fit.trouble(log) is not None) == fails
