@@ -248,13 +248,13 @@ The table gives the figures against their limits.
      - at most 20
      - model
    * - closed-loop bandwidth over 392 to 408 MHz (MHz)
-     - 7.30 to 9.31
-     - 6.10 to 8.81
+     - 7.68 to 9.88
+     - 6.11 to 8.80
      - 6.63 to 8.21
      - 5 to 12
      - model
    * - phase margin, worst over 392 to 408 MHz (deg)
-     - 59.7
+     - 59.3
      - 59.5
      - 59.0
      - at least 55
@@ -636,7 +636,7 @@ The loop figures of those runs are given below.
      - 56.4
      - 244
 
-The bandwidth rows are judged at each corner's own temperature. Note that fast at 105 C reaches 12.94 MHz, over the 12 MHz of the bandwidth row, because its tank amplitude and with it K_pd are the largest of all runs. This is not a corner of the sign-off, and it stands on the pending list.
+These runs were made before the bias block's npn ran without self-heating. On the final circuits the model bench gives 7.68 to 9.88 MHz, 59.3 degrees and 14.22 us at tt, and 6.11 to 8.80 MHz, 59.5 degrees and 13.53 us at slow, which section 4 quotes. The bandwidth rows are judged at each corner's own temperature. Note that fast at 105 C reaches 12.94 MHz, over the 12 MHz of the bandwidth row, because its tank amplitude and with it K_pd are the largest of all runs. This is not a corner of the sign-off, and it stands on the pending list.
 
 The model holds no noise, so it gives no jitter yet. The loop follows a moving reference up to about K_pd Kvco / (C1 + C2), 35 MHz/us at the VCO at tt, and slips cycles above it.
 

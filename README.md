@@ -45,8 +45,8 @@ The figures below come from the schematic netlists (no layout is drawn yet). Eac
 | Power, both supplies with output drive (mW) | 71.71 | 62.01 | 82.26 | at most 120 | loop, settling run |
 | Cold lock (us) | 14.23 | 13.54 | 14.20 | at most 20 | model |
 | Relock after 100 us of standby at 105 C (us) | 0.312 | 0.365 | 0.275 | at most 1.0 | model |
-| Closed-loop bandwidth over 392 to 408 MHz (MHz) | 7.30 to 9.31 | 6.10 to 8.81 | 6.63 to 8.21 | 5 to 12 | model |
-| Phase margin, worst over 392 to 408 MHz (deg) | 59.7 | 59.5 | 59.0 | at least 55 | model |
+| Closed-loop bandwidth over 392 to 408 MHz (MHz) | 7.68 to 9.88 | 6.10 to 8.81 | 6.63 to 8.21 | 5 to 12 | model |
+| Phase margin, worst over 392 to 408 MHz (deg) | 59.3 | 59.5 | 59.0 | at least 55 | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic |
 
 The runs at the crossings of the specification's ranges, the whole transistor loop and the fitted model values are in the datasheet (doc/datasheet.rst). The reference spur and the jitter are not measured yet; they stand in signoff/pending with every other open item.
