@@ -16,7 +16,7 @@ import cocotb  # noqa: E402
 from cocotb.triggers import ReadOnly, RisingEdge  # noqa: E402
 
 from harness import (CLOCK_SKEW, FAIL, FLL, HANDOVER, LOCKED, PRESET, PS, SEARCH,  # noqa: E402
-                     STANDBY, STATES, WAKE, Bus, Harness, SteadySource, set_reference, settle_time)
+                     STANDBY, STATES, WAKE, Bus, Harness, SteadySource, settle_time)
 from model.loop import N_DIVIDE, Loop, Parameters  # noqa: E402
 
 US           = 1e-6
@@ -389,7 +389,7 @@ async def vtmon_loss(dut):
     rate = 1e6 / US
     while fref < target and locked_now(dut):
         fref = min(fref + rate * 0.1 * US, target)
-        set_reference(harness.source, fref)
+        harness.source.set_reference(fref)
         harness.fref = fref
         await harness.run(0.1 * US)
     await harness.run(2 * US, until=lambda: not locked_now(dut))
@@ -417,7 +417,7 @@ async def vtmon_loss(dut):
 async def reference_step(dut):
     harness, bus, band = await lock_manual(dut, 392e6)
     await harness.run(1 * US)
-    set_reference(harness.source, 408e6)
+    harness.source.set_reference(408e6)
     harness.fref = 408e6
     step = harness.now()
     await harness.run(1 * US)
@@ -452,7 +452,7 @@ async def band_step(dut):
     params = harness.params
     await harness.run(1 * US)
     fref = float(params.frequency(band - 1, params.preset_v)) / N_DIVIDE
-    set_reference(harness.source, fref)
+    harness.source.set_reference(fref)
     harness.fref = fref
     step = harness.now()
     relocked = await harness.run(15 * US, until=lambda: locked_now(dut))

@@ -28,11 +28,6 @@ STATES = ("RESET", "PRESET", "SEARCH", "FLL", "HANDOVER", "LOCKED", "STANDBY", "
 (RESET, PRESET, SEARCH, FLL, HANDOVER, LOCKED, STANDBY, WAKE, FAIL) = range(len(STATES))
 
 
-def set_reference(loop, fref_hz):
-    """Change the reference frequency of a running Loop from its next period on."""
-    loop.set_reference(fref_hz)
-
-
 def settle_time(times, errors, limit=5 * PS):
     """First reference edge after which every |error| stays within limit, or None.
 

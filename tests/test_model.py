@@ -504,7 +504,6 @@ def test_wrdata_of_wrong_shape_fails(tmp_path, text):
         fit.read_wrdata(path, 1)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_deck_that_stops_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* empty header\n")
