@@ -336,7 +336,15 @@ def fit_tuning(results, sweep_code, grid=TUNING_GRID):
 # Coil, loop filter, leakage, preset and vtmon
 # ------------------------------------------------------------------------------
 
-def measure_vtune_node(header, netlist, folder, ac_vtune=FILTER_VTUNE, bias=""):
+# Operating point of the standby deck by gmin stepping alone, in steps of 3,
+# with no start levels. At tt and 105 C the plain Newton start, with or without
+# the bias core's solved levels as .nodeset, ended in a failed operating point
+# at Vtune 1.0 V; this start solves every point at tt, slow and fast, at 27 C
+# and at 105 C.
+STANDBY_OP = ".options noopiter gminfactor=3\n"
+
+
+def measure_vtune_node(header, netlist, folder, ac_vtune=FILTER_VTUNE):
     """Standby leakage and small-signal impedance of every block on vtune.
 
     The VCO, sampler pump and helper are off and the preset open, as in
@@ -344,7 +352,7 @@ def measure_vtune_node(header, netlist, folder, ac_vtune=FILTER_VTUNE, bias=""):
     each LEAK_VTUNE; the impedance is taken at each of ac_vtune, because the
     varactors add a share to C2 that falls as Vtune rises.
     """
-    body = (SUPPLIES + bias +
+    body = (SUPPLIES + STANDBY_OP +
             f"vtune vtune 0 dc {ac_vtune[0]:.6f} ac 1\n"
             "xfilter  vtune off vdd 0 loopfilter\n"
             "xvco     tankp tankn vtune off off off on ib_vco off vdd vdd25 0 vco\n"
@@ -831,7 +839,7 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
     amplitude = float(np.interp(lock_vtune, TUNING_GRID, amplitudes[band]))
 
     # blocks on vtune, coil, preset and vtmon
-    leakage, curves = measure_vtune_node(header, netlist, folder, bias=bias)
+    leakage, curves = measure_vtune_node(header, netlist, folder)
     r1, c1, c2, filter_error = fit_filter(*curves[0])
     c2_table = []
     for curve in curves:
