@@ -90,7 +90,7 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-All figures below come from schematic netlists with the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). No block is extracted yet. Each block figure comes from `signoff sim signoff/pinsampler.toml BENCH --corner CORNER` on the netlists of the commit that carries this datasheet, the loop figures from the loop bench and the model figures from the model bench in the same way. The sign-off run that .ci/run starts repeats every one of them.
+All figures below come from schematic netlists with the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). No block is extracted yet. The figures of the first table are those that each bench (block benches, the loop bench and the model bench) printed in the clean-clone sign-off run of commit 2772980, whose circuits, benches and model are those of this datasheet's commit. Every sign-off run that .ci/run starts repeats them. The crossing runs of the second table were made with `signoff sim signoff/pinsampler.toml BENCH --corner CORNER --at ...` on the same circuits.
 
 The table gives the figures against their limits.
 
@@ -111,38 +111,38 @@ The table gives the figures against their limits.
      - vco
    * - highest VCO frequency (GHz)
      - 10.383
-     - 9.979
+     - 9.977
      - 10.822
      - at least 9.80
      - vco
    * - least band overlap (% of a step)
-     - 73.8
-     - 53.1
+     - 73.7
+     - 52.9
      - 90.1
      - at least 30
      - vco
    * - Kvco over Vtune 0.35 to 0.85 V (MHz/V)
-     - 199 to 206
-     - 196 to 217
-     - 192 to 208
+     - 199 to 205
+     - 196 to 216
+     - 193 to 207
      -
      - vco
    * - coil Q at 9.6 GHz, differential
      - 11.09
      - 10.38
-     - 11.45
+     - 11.46
      - 10 to 12
      - vco
    * - worst npn Vce in the VCO (V)
-     - 1.368
-     - 1.369
-     - 1.420
+     - 1.373
+     - 1.379
+     - 1.430
      - at most 1.6
      - vco
    * - worst thin-oxide gate voltage on the tank (V)
-     - 1.243
+     - 1.244
      - 1.183
-     - 1.303
+     - 1.304
      - at most 1.32
      - vco
    * - helper dead zone (ps)
@@ -177,8 +177,8 @@ The table gives the figures against their limits.
      - tspc_div6
    * - quadrature error without mismatch (deg)
      - 0.028
-     - 0.071
-     - 0.056
+     - 0.075
+     - 0.044
      - at most 2
      - quadrature
    * - quadrature error, worst of 20 mismatch samples (deg)
@@ -200,14 +200,14 @@ The table gives the figures against their limits.
      - at most 1
      - leakage
    * - loop settled timing error, last 20 reference cycles (ps)
-     - 1.878
+     - 1.883
      - 2.294
      - 1.888
      - at most 5
      - loop, settling run
    * - timing drift in lock (ps per reference cycle)
-     - 0.0494
-     - 0.0282
+     - 0.0495
+     - 0.0283
      - 0.0450
      - at most 0.1
      - loop, settling run
@@ -242,15 +242,15 @@ The table gives the figures against their limits.
      - at most 120
      - loop, settling run
    * - cold lock (us)
-     - 14.23
-     - 13.54
-     - 14.20
+     - 14.22
+     - 13.53
+     - 14.18
      - at most 20
      - model
    * - closed-loop bandwidth over 392 to 408 MHz (MHz)
      - 7.68 to 9.88
      - 6.11 to 8.80
-     - 6.63 to 8.21
+     - 6.64 to 8.27
      - 5 to 12
      - model
    * - phase margin, worst over 392 to 408 MHz (deg)
@@ -278,7 +278,7 @@ The block benches were also run at the crossings of the specification's ranges, 
      - at most 9.40 / at least 9.80
      - vco
    * - least band overlap (% of a step)
-     - 53.7
+     - 53.3
      -
      - 105.6
      - at least 30
@@ -315,7 +315,7 @@ The block benches were also run at the crossings of the specification's ranges, 
      - leakage
    * - relock after 100 us of standby (us)
      -
-     - 0.275 (tt: 0.312, slow: 0.365)
+     - 0.275 (tt: 0.302, slow: 0.365)
      -
      - at most 1.0
      - model
@@ -522,7 +522,7 @@ with Z(s) the filter's impedance, H_p(s) the two pump poles and the exponential 
 7.2 Fitted values
 -----------------
 
-Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values of `signoff sim signoff/pinsampler.toml model --corner CORNER` on the schematics (slow with --at temp=105, which is its own temperature). The 105 C runs of tt and fast feed the relock row.
+Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs in the clean-clone sign-off run of commit 2772980, on the schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage.
 
 .. list-table::
    :header-rows: 1
@@ -540,29 +540,29 @@ Each corner is fitted from its own block runs, which the model bench runs itself
      - 196
      - 222
    * - held gain G (mV)
-     - 143.0
+     - 149.1
      - 125.6
      - 147.0
-     - 152.0
+     - 158.1
      - 189.1
    * - pump slope (uS)
-     - 87.6
-     - 78.1
+     - 87.9
+     - 78.0
      - 88.0
-     - 91.6
-     - 98.6
+     - 91.7
+     - 98.5
    * - pump poles (ns)
-     - 0.56, 3.97
+     - 0.56, 3.98
      - 0.66, 4.74
      - 0.43, 3.41
      - 0.55, 4.42
      - 0.46, 3.95
    * - K_pd (uA/rad)
-     - 6.27
-     - 4.92
-     - 6.45
-     - 6.97
-     - 9.29
+     - 6.54
+     - 4.90
+     - 6.44
+     - 7.23
+     - 9.28
    * - R1 (kohm), C1 (pF)
      - 3.99, 35.1
      - 4.45, 38.6
@@ -582,10 +582,10 @@ Each corner is fitted from its own block runs, which the model bench runs itself
      - 0.15
      - 0.32
    * - helper dead zone (ps), current (uA)
-     - 154, 414
+     - 155, 415
      - 264, 332
      - 97, 392
-     - 171, 551
+     - 169, 547
      - 118, 660
    * - preset level (V)
      - 0.597
@@ -606,37 +606,37 @@ The loop figures of those runs are given below.
      - phase margin (deg)
      - CPU (s)
    * - tt 27 C
-     - 14.23
-     - 0.340
-     - 7.30 to 9.31
-     - 59.7
-     - 243
+     - 14.22
+     - 0.330
+     - 7.68 to 9.88
+     - 59.3
+     - 217
    * - slow 105 C
-     - 13.54
+     - 13.53
      - 0.365
-     - 6.10 to 8.81
+     - 6.11 to 8.80
      - 59.5
-     - 252
+     - 231
    * - fast -40 C
-     - 14.20
+     - 14.18
      - 0.352
-     - 6.63 to 8.21
+     - 6.64 to 8.27
      - 59.0
-     - 229
+     - 199
    * - tt 105 C
-     - 12.97
-     - 0.312
-     - 8.26 to 10.69
-     - 58.0
-     - 219
+     - 13.63
+     - 0.302
+     - 8.65 to 11.19
+     - 57.6
+     - 211
    * - fast 105 C
      - 13.53
      - 0.275
-     - 10.79 to 12.94
+     - 10.80 to 12.94
      - 56.4
-     - 244
+     - 258
 
-These runs were made before the bias block's npn ran without self-heating. On the final circuits the model bench gives 7.68 to 9.88 MHz, 59.3 degrees and 14.22 us at tt, and 6.11 to 8.80 MHz, 59.5 degrees and 13.53 us at slow, which section 4 quotes. The bandwidth rows are judged at each corner's own temperature. Note that fast at 105 C reaches 12.94 MHz, over the 12 MHz of the bandwidth row, because its tank amplitude and with it K_pd are the largest of all runs. This is not a corner of the sign-off, and it stands on the pending list.
+These are the model bench's figures in the clean-clone sign-off run of commit 2772980 (schematic). The bandwidth rows are judged at each corner's own temperature. Note that fast at 105 C reaches 12.94 MHz, over the 12 MHz of the bandwidth row, because its tank amplitude and with it K_pd are the largest of all runs. This is not a corner of the sign-off, and it stands on the pending list.
 
 The model holds no noise, so it gives no jitter yet. The loop follows a moving reference up to about K_pd Kvco / (C1 + C2), 35 MHz/us at the VCO at tt, and slips cycles above it.
 

@@ -21,31 +21,31 @@ pinsampler is a 9.6 GHz sub-sampling PLL with a CML I/Q phase generator, built a
 
 ## Results
 
-The figures below come from the schematic netlists (no layout is drawn yet). Each names its bench, and each was made by `signoff sim signoff/pinsampler.toml BENCH --corner CORNER` on the netlists of this commit; the sign-off run that `.ci/run` starts repeats them all. Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers in the settling run only), lock-time, bandwidth and margin figures from the loop model fitted at that corner and driven by the RTL. The limits are the specification's, or the project's own where the plan sets them.
+The figures below come from the schematic netlists (no layout is drawn yet). Each names its bench, and each is the figure that bench printed in the clean-clone sign-off run (`.ci/run`) of commit 2772980, whose circuits, benches and model are those of this commit; every sign-off run repeats them all. Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers in the settling run only), lock-time, bandwidth and margin figures from the loop model fitted at that corner and driven by the RTL. The limits are the specification's, or the project's own where the plan sets them.
 
 | Figure | tt | slow | fast | Limit | Bench, run |
 |---|---|---|---|---|---|
 | Lowest VCO frequency (GHz) | 8.853 | 8.472 | 9.277 | at most 9.40 | vco |
-| Highest VCO frequency (GHz) | 10.383 | 9.979 | 10.822 | at least 9.80 | vco |
-| Least band overlap (% of a step) | 73.8 | 53.1 | 90.1 | at least 30 | vco |
-| Kvco over Vtune 0.35 to 0.85 V (MHz/V) | 199 to 206 | 196 to 217 | 192 to 208 | | vco |
-| Coil Q at 9.6 GHz | 11.09 | 10.38 | 11.45 | 10 to 12 | vco |
+| Highest VCO frequency (GHz) | 10.383 | 9.977 | 10.822 | at least 9.80 | vco |
+| Least band overlap (% of a step) | 73.7 | 52.9 | 90.1 | at least 30 | vco |
+| Kvco over Vtune 0.35 to 0.85 V (MHz/V) | 199 to 205 | 196 to 216 | 193 to 207 | | vco |
+| Coil Q at 9.6 GHz | 11.09 | 10.38 | 11.46 | 10 to 12 | vco |
 | Helper dead zone (ps) | 127.8 | 166.6 | 109.4 | at least 63 | dzpump |
 | Divide-by-6 start, worst of 8 states (cycles) | 1 | 1 | 1 | at most 3 | tspc_div6 |
 | Divider thin-oxide stress (V) | 1.453 | 1.339 | 1.425 | at most 1.32, not met | tspc_div6 |
-| Quadrature error, no mismatch (deg) | 0.028 | 0.071 | 0.056 | at most 2 | quadrature |
+| Quadrature error, no mismatch (deg) | 0.028 | 0.075 | 0.044 | at most 2 | quadrature |
 | Quadrature error, worst of 20 mismatch samples (deg) | 1.794 | | | at most 2 | quadrature |
 | Vtune step at pump enable (mV) | 0.892 | 0.948 | 1.174 | at most 5 | pump_enable |
 | Standby leakage into vtune (nA) | 0.029 | 0.097 | 0.056 | at most 1 | leakage |
-| Settled timing error, last 20 reference cycles (ps) | 1.878 | 2.294 | 1.888 | at most 5 | loop, settling run |
-| Timing drift in lock (ps per reference cycle) | 0.0494 | 0.0282 | 0.0450 | at most 0.1 | loop, settling run |
+| Settled timing error, last 20 reference cycles (ps) | 1.883 | 2.294 | 1.888 | at most 5 | loop, settling run |
+| Timing drift in lock (ps per reference cycle) | 0.0495 | 0.0283 | 0.0450 | at most 0.1 | loop, settling run |
 | VCO cycles per reference cycle | 24.00045 | 23.99965 | 24.00052 | 23.99 to 24.01 | loop, settling run |
 | Error removed in ten reference cycles (%) | 34.7 | 29.1 | 33.5 | at least 10 | loop, ten-cycle run |
 | Model against the transistor runs (%) | 8.5 | 7.6 | 6.8 | at most 20 | loop |
 | Power, both supplies with output drive (mW) | 71.71 | 62.01 | 82.26 | at most 120 | loop, settling run |
-| Cold lock (us) | 14.23 | 13.54 | 14.20 | at most 20 | model |
-| Relock after 100 us of standby at 105 C (us) | 0.312 | 0.365 | 0.275 | at most 1.0 | model |
-| Closed-loop bandwidth over 392 to 408 MHz (MHz) | 7.68 to 9.88 | 6.10 to 8.81 | 6.63 to 8.21 | 5 to 12 | model |
+| Cold lock (us) | 14.22 | 13.53 | 14.18 | at most 20 | model |
+| Relock after 100 us of standby at 105 C (us) | 0.302 | 0.365 | 0.275 | at most 1.0 | model |
+| Closed-loop bandwidth over 392 to 408 MHz (MHz) | 7.68 to 9.88 | 6.11 to 8.80 | 6.64 to 8.27 | 5 to 12 | model |
 | Phase margin, worst over 392 to 408 MHz (deg) | 59.3 | 59.5 | 59.0 | at least 55 | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic |
 
