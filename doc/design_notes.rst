@@ -174,4 +174,4 @@ Each note gives a failure met while the first transistor loop was built, its cau
    With the bias block's npn at selft=0, the Vtune runs of the fit at slow and at 105 C print a singular-matrix warning inside the dynamic gmin stepping, which then completes. The fit counted only a warning just before the stepping as recovered, so the bench stopped. A warning followed by a completed gmin stepping is now accepted in either order, and every other warning still fails the run.
 
 8.4 Standby deck of the fit without an operating point at tt and 105 C
-   The fit's standby deck (every block on vtune, VCO and pumps off) started from the bias core's solved levels as .nodeset. At tt and 105 C its first Newton start put NaN on a self-heated npn of the VCO core, every stepping method then failed at Vtune 1.0 V, and the model bench gave no value there. Without the start levels and with the gmin stepping alone in steps of 3 (the top level's start, note 7.6), the deck solves at tt, slow and fast, at 27 C and at 105 C.
+   The fit's standby deck (every block on vtune, VCO and pumps off) started from the bias core's solved levels as .nodeset. At tt and 105 C its first Newton start put NaN on a self-heated npn of the VCO core (the deck's only self-heated devices), dynamic gmin, true gmin and source stepping then failed at every point of the deck (without the start levels, at Vtune 1.0 V only), and the model bench gave no relock value there. Without the start levels and with the gmin stepping alone in steps of 3 (the top level's start, note 7.6), the deck solves at tt, slow and fast, at 27 C and at 105 C.

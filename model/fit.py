@@ -337,9 +337,9 @@ def fit_tuning(results, sweep_code, grid=TUNING_GRID):
 # ------------------------------------------------------------------------------
 
 # Operating point of the standby deck by gmin stepping alone, in steps of 3,
-# with no start levels. At tt and 105 C the plain Newton start, with or without
-# the bias core's solved levels as .nodeset, ended in a failed operating point
-# at Vtune 1.0 V; this start solves every point at tt, slow and fast, at 27 C
+# with no start levels. At tt and 105 C the plain Newton start failed at every
+# point with the bias core's solved levels as .nodeset, and at Vtune 1.0 V
+# without them; this start solves every point at tt, slow and fast, at 27 C
 # and at 105 C.
 STANDBY_OP = ".options noopiter gminfactor=3\n"
 
