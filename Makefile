@@ -6,6 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -29,6 +30,22 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
+# Layout of the sampler and pump
+# ------------------------------------------------------------------------------
+
+.PHONY: layout
+layout: build/layout/sspd.gds
+
+build/layout/sspd.gds: layout/sspd.py
+	@mkdir -p build/layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/sspd.py $@
+
+# the committed picture of the layout
+.PHONY: layout-plot
+layout-plot: build/layout/sspd.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/sspd.gds doc/plots/sspd_layout.png
+
+# ------------------------------------------------------------------------------
 # Set-up, main job and tests
 # ------------------------------------------------------------------------------
 
@@ -42,18 +59,18 @@ $(VENV)/.done: requirements.txt
 	@touch $@
 
 # The whole loop on transistors, which the sign-off replaces by two shorter runs
-loop: setup netlist
+loop: setup netlist layout
 	PINSAMPLER_LOOP=whole PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    signoff sim signoff/pinsampler.toml loop --corner tt -j 1 --out build/sim/loop_whole_tt
 
 .PHONY: loop-corners
-loop-corners: setup netlist
+loop-corners: setup netlist layout
 	for corner in slow fast; do \
 	    PINSAMPLER_LOOP=whole PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	        signoff sim signoff/pinsampler.toml loop --corner $$corner -j 1 --out build/sim/loop_whole_$$corner \
 	        || exit 1; \
 	done
 
-test: setup netlist
+test: setup netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m pytest -q tests
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH bash benches/signoff_all.sh

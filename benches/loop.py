@@ -19,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import loopmeasure  # noqa: E402
+from model.fit import OP_START  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop and run constants
@@ -320,11 +321,6 @@ def tank_kick(top):
 # A run whose operating point fell back to a transient op counts as failed, because
 # that op drops the .ic holds and the run starts far from the held Vtune.
 FAILURE = re.compile(r"(?m)^.*(\bError\b|too small|aborted|Transient op started).*$")
-
-# Operating point by gmin stepping alone, in steps of 3. On the top level a
-# plain Newton start puts NaN on an npn self-heating node, after which every
-# stepping method failed at fast, and steps of 10 failed at slow.
-OP_START = ".options noopiter gminfactor=3\n"
 
 
 def saved_nodes(saves):

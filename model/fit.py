@@ -336,12 +336,13 @@ def fit_tuning(results, sweep_code, grid=TUNING_GRID):
 # Coil, loop filter, leakage, preset and vtmon
 # ------------------------------------------------------------------------------
 
-# Operating point of the standby deck by gmin stepping alone, in steps of 3,
-# with no start levels. At tt and 105 C the plain Newton start failed at every
-# point with the bias core's solved levels as .nodeset, and at Vtune 1.0 V
-# without them; this start solves every point at tt, slow and fast, at 27 C
-# and at 105 C.
-STANDBY_OP = ".options noopiter gminfactor=3\n"
+# Operating point by gmin stepping alone, in steps of 3, with no start levels.
+# On the top level a plain Newton start puts NaN on an npn self-heating node,
+# after which every stepping method failed at fast, and steps of 10 failed at
+# slow. The standby deck at tt and 105 C failed at every point with the bias
+# core's solved levels as .nodeset; this start solves it at tt, slow and fast,
+# at 27 C and at 105 C.
+OP_START = ".options noopiter gminfactor=3\n"
 
 
 def measure_vtune_node(header, netlist, folder, ac_vtune=FILTER_VTUNE):
@@ -352,7 +353,7 @@ def measure_vtune_node(header, netlist, folder, ac_vtune=FILTER_VTUNE):
     each LEAK_VTUNE; the impedance is taken at each of ac_vtune, because the
     varactors add a share to C2 that falls as Vtune rises.
     """
-    body = (SUPPLIES + STANDBY_OP +
+    body = (SUPPLIES + OP_START +
             f"vtune vtune 0 dc {ac_vtune[0]:.6f} ac 1\n"
             "xfilter  vtune off vdd 0 loopfilter\n"
             "xvco     tankp tankn vtune off off off on ib_vco off vdd vdd25 0 vco\n"
