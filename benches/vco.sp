@@ -82,6 +82,11 @@ Iqcoil  cq_n cq_p sin(0 1m 9.6e9)
 * A few millivolts of differential kick, held through the operating point,
 * start the tank within 1 ns. A larger kick collapses the first time step.
 .ic v(tankp)={vdd25+tkick} v(tankn)={vdd25-tkick}
+* The drawn sampler's dummy-node follower has no operating point of its own
+* at slow and -40 C near the top of the Vtune range, where gmin and source
+* stepping failed at every Vtune of 0.725 V and above. A start level at Vtune
+* on that node lets every point converge.
+.nodeset v(xsspd.vdum)={vt}
 * At -40 C the operating point of the whole deck fails gmin and source stepping
 * at random points. A 10 pS shunt on every node, 1 nS of gmin and a 1 nA current
 * tolerance let all of them converge. Every current here is a microampere or

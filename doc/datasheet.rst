@@ -90,7 +90,7 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-All figures below come from schematic netlists with the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). No block is extracted yet. The figures of the first table are those that each bench (block benches, the loop bench and the model bench) printed in the clean-clone sign-off run of commit 2772980, whose circuits, benches and model are those of this datasheet's commit. Every sign-off run that .ci/run starts repeats them. The crossing runs of the second table were made with `signoff sim signoff/pinsampler.toml BENCH --corner CORNER --at ...` on the same circuits.
+The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). The sampler and pump is the one drawn block, and every bench that holds it (vco, dzpump, quadrature, pump_enable, leakage, loop, model, spur, sspd_kick) simulates its extracted layout with the other blocks as schematics. The figures of those benches come from runs of commit a28cad8, whose circuits, benches and model are those of this datasheet: vco, loop, model and sspd_kick from `signoff sim CONFIG BENCH --corner CORNER`, the others from the clean-clone sign-off run of that commit. The tspc_div6 bench holds no sampler, and its figures come from the clean-clone sign-off run of commit 2772980 on the same circuits. Every sign-off run that .ci/run starts repeats them all. The crossing runs of the second table were made with `signoff sim signoff/pinsampler.toml BENCH --corner CORNER --at ...` on the schematic sampler before it was drawn, with two exceptions on the extracted sampler: the VCO rows at slow and -40 C come from the vco deck of this datasheet's commit (with the start level of its dummy node, Design notes section 9.14) run at that crossing on the extraction of commit a28cad8, and the relock row is the model bench's run at 105 C at every corner.
 
 The table gives the figures against their limits.
 
@@ -104,31 +104,31 @@ The table gives the figures against their limits.
      - Limit
      - Bench
    * - lowest VCO frequency (GHz)
-     - 8.853
-     - 8.472
-     - 9.277
+     - 8.850
+     - 8.470
+     - 9.274
      - at most 9.40
      - vco
    * - highest VCO frequency (GHz)
-     - 10.383
-     - 9.977
-     - 10.822
+     - 10.379
+     - 9.973
+     - 10.817
      - at least 9.80
      - vco
    * - least band overlap (% of a step)
-     - 73.7
+     - 74.1
      - 52.9
-     - 90.1
+     - 89.8
      - at least 30
      - vco
    * - Kvco over Vtune 0.35 to 0.85 V (MHz/V)
-     - 199 to 205
-     - 196 to 216
-     - 193 to 207
+     - 197 to 206
+     - 195 to 216
+     - 195 to 207
      -
      - vco
    * - coil Q at 9.6 GHz, differential
-     - 11.09
+     - 11.08
      - 10.38
      - 11.46
      - 10 to 12
@@ -146,15 +146,15 @@ The table gives the figures against their limits.
      - at most 1.32
      - vco
    * - helper dead zone (ps)
-     - 127.8
-     - 166.6
-     - 109.4
+     - 127.4
+     - 173.9
+     - 109.2
      - at least 63
      - dzpump
    * - helper switch kick (fC)
-     - 3.11
-     - 2.73
-     - 5.54
+     - 3.05
+     - 2.72
+     - 5.53
      - at most 8
      - dzpump
    * - divide-by-6 start, worst of 8 states (cycles)
@@ -176,87 +176,105 @@ The table gives the figures against their limits.
      - at most 1.32, not met
      - tspc_div6
    * - quadrature error without mismatch (deg)
-     - 0.028
-     - 0.075
-     - 0.044
+     - 0.022
+     - 0.081
+     - 0.037
      - at most 2
      - quadrature
    * - quadrature error, worst of 20 mismatch samples (deg)
-     - 1.794
+     - 1.416
      -
      -
      - at most 2
      - quadrature
    * - Vtune step at pump enable (mV)
-     - 0.892
-     - 0.948
-     - 1.174
-     - at most 5
+     - 5.83
+     - 4.76
+     - 7.15
+     - at most 5, not met at tt and fast
      - pump_enable
    * - standby leakage into vtune (nA)
-     - 0.029
+     - 0.028
      - 0.097
-     - 0.056
+     - 0.055
      - at most 1
      - leakage
+   * - reference spur, larger sideband (dBc)
+     - -56.99
+     - -54.45
+     - -58.94
+     - at most -42
+     - spur
+   * - charge kicked into the tank per clock edge (fC)
+     - 0.349
+     - 0.564
+     - 0.243
+     - at most 0.5, not met
+     - sspd_kick
+   * - tank load change between track and hold (%)
+     - 1.99
+     - 1.33
+     - 2.34
+     - at most 10
+     - sspd_kick
    * - loop settled timing error, last 20 reference cycles (ps)
-     - 1.883
-     - 2.294
-     - 1.888
+     - 1.952
+     - 2.424
+     - 1.749
      - at most 5
      - loop, settling run
    * - timing drift in lock (ps per reference cycle)
-     - 0.0495
-     - 0.0283
-     - 0.0450
+     - 0.0499
+     - 0.0487
+     - 0.0660
      - at most 0.1
      - loop, settling run
    * - VCO cycles per reference cycle, last 20 cycles
-     - 24.00045
-     - 23.99965
-     - 24.00052
+     - 24.00047
+     - 24.00047
+     - 24.00067
      - 23.99 to 24.01
      - loop, settling run
    * - VCO cycles in ten reference cycles from a 30 ps error
-     - 239.893
-     - 239.906
-     - 239.896
+     - 239.927
+     - 239.939
+     - 239.924
      - 239.5 to 240.5
      - loop, ten-cycle run
    * - correction of the timing error in ten cycles (%)
-     - 34.7
-     - 29.1
-     - 33.5
+     - 23.5
+     - 19.3
+     - 24.6
      - at least 10
      - loop, ten-cycle run
    * - model against the transistor runs (%)
-     - 8.5
-     - 7.6
-     - 6.8
+     - 5.9
+     - 10.4
+     - 7.1
      - at most 20
      - loop
    * - power of both supplies with output drive (mW)
-     - 71.71
-     - 62.01
-     - 82.26
+     - 71.77
+     - 62.06
+     - 82.33
      - at most 120
      - loop, settling run
    * - cold lock (us)
-     - 14.22
-     - 13.53
-     - 14.18
+     - 13.60
+     - 13.76
+     - 14.12
      - at most 20
      - model
    * - closed-loop bandwidth over 392 to 408 MHz (MHz)
-     - 7.68 to 9.88
-     - 6.11 to 8.80
-     - 6.64 to 8.27
+     - 8.47 to 10.79
+     - 7.89 to 9.58
+     - 7.40 to 9.21
      - 5 to 12
      - model
    * - phase margin, worst over 392 to 408 MHz (deg)
-     - 59.3
-     - 59.5
-     - 59.0
+     - 58.6
+     - 57.3
+     - 59.1
      - at least 55
      - model
 
@@ -272,7 +290,7 @@ The block benches were also run at the crossings of the specification's ranges, 
      - Limit
      - Bench
    * - lowest / highest VCO frequency (GHz)
-     - 8.490 / 9.999
+     - 8.488 / 9.996
      -
      - 9.282 / 10.853
      - at most 9.40 / at least 9.80
@@ -315,12 +333,12 @@ The block benches were also run at the crossings of the specification's ranges, 
      - leakage
    * - relock after 100 us of standby (us)
      -
-     - 0.275 (tt: 0.302, slow: 0.365)
+     - 0.287 (tt: 0.273, slow: 0.360)
      -
      - at most 1.0
      - model
 
-The reference spur and the jitter are not measured yet. They stand on the pending list with every other open item.
+The reference spur is read by the spur bench from a closed sub-sampling loop of vcocore, the drawn sampler (extracted), refbuf, loopfilter, bias and the cml_div2 load, started near lock at each corner. The larger sideband at fref is taken from the tank's zero crossings over two reference cycles after the first, at a 0.5 ps step (a 0.25 ps run at tt moved it by 0.02 dB). On the extracted sampler at tt it reads -57.0 dBc. A development run of the same bench on the schematic sampler, before it was drawn and before its track-clock inverter was widened, read -70.9 dBc. On an earlier extraction of the same floorplan, a fit of each half-cycle of the phase put the difference in the tank's load between the track and hold phases (1.1 MHz of VCO frequency, -61 dBc) and in unequal kicks at the two clock edges (-63.5 dBc). The Vtune ripple at fref is 0.48 mV at tt, which through the measured Kvco alone gives -77.5 dBc. The jitter is not estimated yet, and stands on the pending list with every other open item.
 
 5. Lock and relock behaviour
 ============================
@@ -330,15 +348,13 @@ The loop bench runs two shorter runs at each corner in place of the whole transi
 * The settling run keeps every block on transistors except the oscillator and the dividers, which are behavioural models fitted to the bench's own short transistor runs at that corner. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift, the cycle count and the power.
 * The ten-cycle run holds every block on transistors and starts in lock with a 30 ps timing error. It counts the VCO cycles over ten reference cycles and the share of the error that the loop has removed.
 
-The loop model is fitted to the same corner and run from the same phase step, and its timing error is compared with both runs (model_error_pct). At tt the settling run picked band 6 with Vtune settling at 0.371 V, and took 924 CPU seconds, and the whole bench 1761. At slow it picked band 2 at 0.383 V and took 1484 CPU seconds in all.
+The loop model is fitted to the same corner and run from the same phase step, and its timing error is compared with both runs (model_error_pct). At tt the bench picked band 6 with Vtune at 0.387 V in lock, its settling run took 1088 CPU seconds, and the whole bench 2030. At slow it picked band 2 at 0.397 V and took 1920 CPU seconds in all, and at fast band 11 at 0.382 V and 2977 CPU seconds, 1904 of them in a settling run of 328 ns. These figures come from `signoff sim signoff/pinsampler.toml loop --corner CORNER` runs of commit a28cad8, with the extracted sampler.
 
-At fast it picked band 11 at 0.365 V and took 2522 CPU seconds, 1516 of them in a settling run of 283 ns. The fast figures come from the loop bench in the sign-off run of .ci/run on a clean clone of this tree, and the tt and slow figures from `signoff sim` runs that the same sign-off run repeated with the same results.
-
-The figure below shows the lock transient of the tt settling run (doc/plots/plot_lock.py on its trace).
+The figure below shows the lock transient of the tt settling run and the ten-cycle run of that loop bench run (doc/plots/plot_lock.py on their traces).
 
 .. image:: plots/lock_transient.png
 
-The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematics of this commit, with the loop bench as it was before its top-level decks stepped gmin, which gives the same operating point at tt within 1e-16 V) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %. The run took 2721 CPU seconds. The whole runs at slow and fast (`make loop-corners`) were started on this tree but had not finished when this datasheet was written, so the whole loop is measured at tt only.
+The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematic sampler before it was drawn, with the loop bench as it was before its top-level decks stepped gmin, which gives the same operating point at tt within 1e-16 V) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %. The run took 2721 CPU seconds. The whole loop has not been run with the drawn sampler, and the whole runs at slow and fast (`make loop-corners`) were started on the schematic sampler but had not finished, so the whole loop is measured at tt on the schematic sampler only.
 
 Cold lock, relock, bandwidth and phase margin come from the loop model of section 7 driven by the RTL of section 6. Cold lock is taken from the release of rst_n, with the band at mid-code and Vtune preset, until the timing error stays within 5 ps, at 392, 404 and 408 MHz and in the relock case at 400 MHz. Relock follows 100 us of standby at 105 C, with Vtune drooping by the fitted leakage.
 
@@ -522,7 +538,7 @@ with Z(s) the filter's impedance, H_p(s) the two pump poles and the exponential 
 7.2 Fitted values
 -----------------
 
-Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs in the clean-clone sign-off run of commit 2772980, on the schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage.
+Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs of commit a28cad8 (`signoff sim signoff/pinsampler.toml model --corner CORNER`), with the extracted sampler and the other blocks as schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage, and K_pd is the held gain times the pump slope times the hold fraction.
 
 .. list-table::
    :header-rows: 1
@@ -534,43 +550,43 @@ Each corner is fitted from its own block runs, which the model bench runs itself
      - tt 105 C
      - fast 105 C
    * - Kvco in band 8 at 0.6 V (MHz/V)
-     - 197
-     - 181
+     - 198
+     - 180
      - 222
      - 196
      - 222
    * - held gain G (mV)
-     - 149.1
-     - 125.6
-     - 147.0
-     - 158.1
-     - 189.1
+     - 127.8
+     - 97.0
+     - 126.3
+     - 133.7
+     - 161.1
    * - pump slope (uS)
-     - 87.9
-     - 78.0
-     - 88.0
-     - 91.7
-     - 98.5
+     - 110.8
+     - 107.0
+     - 109.8
+     - 131.5
+     - 108.4
    * - pump poles (ns)
-     - 0.56, 3.98
-     - 0.66, 4.74
-     - 0.43, 3.41
-     - 0.55, 4.42
-     - 0.46, 3.95
+     - 0.29, 4.29
+     - 0.34, 6.01
+     - 0.18, 3.78
+     - 0.27, 4.43
+     - 0.42, 3.94
    * - K_pd (uA/rad)
-     - 6.54
-     - 4.90
-     - 6.44
-     - 7.23
-     - 9.28
+     - 7.07
+     - 5.20
+     - 6.92
+     - 8.79
+     - 8.73
    * - R1 (kohm), C1 (pF)
-     - 3.99, 35.1
+     - 4.00, 35.1
      - 4.45, 38.6
      - 3.57, 31.6
      - 4.05, 35.1
      - 3.65, 31.6
    * - C2 at 0.2 and 1.0 V (pF)
-     - 1.09, 0.90
+     - 1.09, 0.91
      - 1.14, 0.96
      - 1.04, 0.86
      - 1.10, 0.92
@@ -580,13 +596,13 @@ Each corner is fitted from its own block runs, which the model bench runs itself
      - 0.10
      - 0.06
      - 0.15
-     - 0.32
+     - 0.31
    * - helper dead zone (ps), current (uA)
-     - 155, 415
-     - 264, 332
-     - 97, 392
-     - 169, 547
-     - 118, 660
+     - 154, 415
+     - 264, 331
+     - 99, 394
+     - 168, 547
+     - 117, 659
    * - preset level (V)
      - 0.597
      - 0.583
@@ -606,44 +622,77 @@ The loop figures of those runs are given below.
      - phase margin (deg)
      - CPU (s)
    * - tt 27 C
-     - 14.22
-     - 0.330
-     - 7.68 to 9.88
-     - 59.3
-     - 217
+     - 13.60
+     - 0.315
+     - 8.47 to 10.79
+     - 58.6
+     - 306
    * - slow 105 C
-     - 13.53
-     - 0.365
-     - 6.11 to 8.80
-     - 59.5
-     - 231
+     - 13.76
+     - 0.360
+     - 7.89 to 9.58
+     - 57.3
+     - 324
    * - fast -40 C
-     - 14.18
-     - 0.352
-     - 6.64 to 8.27
-     - 59.0
-     - 199
+     - 14.12
+     - 0.343
+     - 7.40 to 9.21
+     - 59.1
+     - 322
    * - tt 105 C
-     - 13.63
-     - 0.302
-     - 8.65 to 11.19
-     - 57.6
-     - 211
+     - 13.49
+     - 0.273
+     - 10.99 to 14.00
+     - 55.5
+     - 311
    * - fast 105 C
-     - 13.53
-     - 0.275
-     - 10.80 to 12.94
-     - 56.4
-     - 258
+     - 12.93
+     - 0.287
+     - 9.90 to 12.67
+     - 56.1
+     - 283
 
-These are the model bench's figures in the clean-clone sign-off run of commit 2772980 (schematic). The bandwidth rows are judged at each corner's own temperature. Note that fast at 105 C reaches 12.94 MHz, over the 12 MHz of the bandwidth row, because its tank amplitude and with it K_pd are the largest of all runs. This is not a corner of the sign-off, and it stands on the pending list.
+The bandwidth rows are judged at each corner's own temperature. Note that tt and fast at 105 C reach 14.0 and 12.7 MHz, over the 12 MHz of the bandwidth row, because their tank amplitude and with it K_pd are the largest of all runs. These are not corners of the sign-off, and they stand on the pending list. The drawn sampler's wider track-clock inverter raised the pump slope from 88 to 111 uS at tt, more than its wiring cut the held gain (149 to 128 mV), so every bandwidth rose against the schematic sampler's.
 
 The model holds no noise, so it gives no jitter yet. The loop follows a moving reference up to about K_pd Kvco / (C1 + C2), 35 MHz/us at the VCO at tt, and slips cycles above it.
 
-8. Area
-=======
+8. Area and layout
+==================
 
-No block is drawn yet, so no area is given. The sspd is the first block to be drawn.
+The sampler and pump (sspd) is the one drawn block. It is placed by layout/sspd.py from the kit's own PCells, checked with the kit's KLayout DRC deck and by LVS against its schematic, and extracted by Magic with capacitance only. Every bench that holds the sspd simulates that extraction. The other blocks are schematic netlists with estimated wire loads.
+
+.. image:: plots/sspd_layout.png
+   :width: 30%
+
+The cell measures 31.42 um by 118.7 um (3730 um2) and holds 407 fF of wiring capacitance in all. The tank inputs vcop and vcon come down from the top edge on TopMetal1 onto the coupling capacitors. Below them the two samplers lie mirror-symmetric about the vertical axis, each hold capacitor beside its switch and the dummy's capacitor beside the hold capacitor. The switch clocks ckt and ckc run down the axis on Metal4 between grounded Metal4 trunks, and a grounded Metal3 track parts the hold nodes from the other tracks. The bias resistors and the clock and enable inverters follow, then the pump (tails, cascodes, mirrors, output switches and the dummy follower) with the vcm and dummy-node capacitors over it. vtune, ibias, vdd and vss leave at the bottom edge on Metal4, and ck_ref and en enter from the left edge on Metal3.
+
+The table gives the wiring capacitance of the sampler's own nodes, from the extraction of commit a28cad8 (`signoff extract signoff/sspd.toml sspd`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring (fF)
+     - Node
+     - Wiring (fF)
+   * - sp, sn (coupled input)
+     - 5.72, 5.78
+     - ckt, ckc (switch clocks)
+     - 20.8, 18.4
+   * - hp, hn (hold)
+     - 4.08, 4.09
+     - vcm
+     - 22.0
+   * - dp, dn (dummy hold)
+     - 2.93, 2.93
+     - vdum (dummy node)
+     - 25.0
+   * - gp, gn (pump input)
+     - 7.00, 6.97
+     - vtune
+     - 9.06
+
+The sampler's own sign-off, `signoff run signoff/sspd.toml`, requires zero DRC errors, an LVS match and its rows from the kick bench, and plants a hold capacitor's top plate on the wrong net, which LVS must catch. The area of the other blocks is not drawn yet.
 
 9. Verification
 ===============
@@ -689,10 +738,18 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - command
      - the fit of section 7 at the corner, the RTL on the model from reset, and the linear loop
      - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin
+   * - spur
+     - command
+     - vcocore with the coil, the switching sspd and its dummy, refbuf through 50 ohm, loopfilter, bias and the cml_div2 load, as a closed sub-sampling loop started near lock; sidebands at fref from the tank's zero crossings, and Vtune ripple through the measured Kvco
+     - reference_spur
    * - logic
      - command
      - 16 cocotb cases of the RTL on Icarus around the nominal model, and a reset test
      - logic_bench, logic_search_fails, logic_reset
+   * - sspd_kick (signoff/sspd.toml)
+     - deck
+     - the sspd alone on a 0.3 V tank at 24 fref, locked by its mean pump current, clocked through 50 ohm with 30 ps edges; charge into the tank at each clock edge and the tank load in each phase
+     - tank_kick, load_change
 
 The logic bench runs the RTL under cocotb on Icarus around the loop model with its typical parameters (model/nominal.json, written by the fit). Its cases are cold lock at 392, 400 and 408 MHz, relock, standby during SEARCH, a reference beyond reach on each side, an FLL time-out, a stopped reference, a vtmon loss, a reference step across the range, a band step, handover, the Gray crossing with the low bits delayed against the upper bits, a sweep of the feedback offset in lock and the register bus. The reset test checks that no output is unknown after reset.
 
@@ -711,9 +768,15 @@ The planted faults are patches that the sign-off applies to a copy of the tree. 
      - the band search's comparison inverted
      - logic_bench
    * - pump_mirror
-     - the sink mirror of the sampler pump at twice its width, which removes the lock point
+     - the sink mirror of the sampler pump at twice its width, in the schematic and the layout alike, which removes the lock point
      - cold_lock
+   * - hold_cap_net (signoff/sspd.toml)
+     - the top plate of the hold capacitor CHP wired to the dummy's hold node in the layout
+     - LVS
+   * - spur_load_modulation
+     - 40 fF switched onto one tank side by ck_ref in the track phase of the spur bench
+     - reference_spur
 
-The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input) and the logic harness.
+The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the spur measure (a phase-modulated tone of index 0.01 rad, which must read -46.02 dBc, amplitude and phase modulation with either sideband the larger, Vtune ripple through a known Kvco, and missing, short, NaN or garbled input, which must fail), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input) and the logic harness.
 
 Every open row and every part not built yet stands in signoff/pending with its reason.

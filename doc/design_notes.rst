@@ -175,3 +175,71 @@ Each note gives a failure met while the first transistor loop was built, its cau
 
 8.4 Standby deck of the fit without an operating point at tt and 105 C
    The fit's standby deck (every block on vtune, VCO and pumps off) started from the bias core's solved levels as .nodeset. At tt and 105 C its first Newton start put NaN on a self-heated npn of the VCO core (the deck's only self-heated devices), dynamic gmin, true gmin and source stepping then failed at every point of the deck (without the start levels, at Vtune 1.0 V only), and the model bench gave no relock value there. Without the start levels and with the gmin stepping alone in steps of 3 (the top level's start, note 7.6), the deck solves at tt, slow and fast, at 27 C and at 105 C.
+
+9. Sampler layout
+=================
+
+The notes below were met while the sspd was drawn (layout/sspd.py), checked by the kit's DRC deck and LVS, and simulated from its capacitance-only extraction. Figures are from the extracted layout unless a note says otherwise.
+
+9.1 Notches at every ntap (NBL.a)
+   The kit's deck grows an nBuLay 1 um inside each NWell, and the ntap's own nBuLay crossed that edge and left notches. Every NWell now reaches 1.3 um past its ntaps.
+
+9.2 Thick-gate marker notches (TGO.e)
+   The ThickGateOx of the HV cascode PCells reached 0.04 um below the drawn marker of their row. The row's marker now reaches 0.1 um further down.
+
+9.3 Metal1 area on short fingers (M1.d)
+   The source and drain pads of the 0.3 um switch MRP were below the Metal1 minimum area. Fingers under 0.45 um now get 0.30 um square pads.
+
+9.4 Short and off-grid tracks (M3.d)
+   A Metal3 track with a single pin was shorter than the minimum length, and midpoints fell off the 5 nm grid. Tracks have a minimum length and every coordinate is snapped to 5 nm.
+
+9.5 Overlapping vias and crossing stubs (V2.a, V3.b, M2.b, M2.d)
+   Two pins 0.11 um apart and a redundant trunk put vias of one net on top of each other, Metal2 stubs of two rows crossed, and a bent resistor's head reached above its row. The devices were moved, the trunk removed, the tracks reordered, and resistors are placed by the PCell's own extent.
+
+9.6 Resistors too close (pSD.b, EXTB, Sal.b)
+   Adjacent rppd blocks were closer than their implant and salicide-block spacing. They are now 0.5 um apart.
+
+9.7 Wells of the mirrored half (LU.a, NW.b1, NBL.d, NW.c, NW.f, pSD.c)
+   The mirrored half drew its well on the wrong side, and a PMOS in an NMOS row got no well, so the input pair lost its ta and tb wells. Wells are drawn per group from signed extents, and the input pair moved 12.6 um from the axis, clear of the nearest ptap.
+
+9.8 Straight resistor segments failing LVS
+   Straight segments in series are merged and compared by length within 1%. Each segment added a pair of heads (about 140 ohm), which made the resistance 1.1 to 1.4% high, and shorter segments then missed the length match. The resistors are drawn as bent PCells with the schematic's b and l (RVT 13 bends of 11.68 um), and simulate within 0.02% of the straight ones.
+
+9.9 Held signal lost to the drawn wiring
+   The first floorplans put 17 fF on gp and gn and 43 fF on ckt and ckc. With the input pair at the ends of the sampler row and the clock inverters right below the bias resistors, these fell to 7 fF and 18 fF, but the held differential at slow still fell from 0.118 V (schematic with estimated loads) to 0.061 V, and the fit's pump charge missed by 13.8% against its 10% limit. Runs with the extracted wire loads removed net by net showed that the slow clock edges cost most of it, because the switch stays partly on for a good part of a VCO period. The track-clock inverter (MCBP, MCBN) is three times wider, drawn in three fingers, which gives 0.092 V at slow and a fit error of 9.6%, and raises the loop bandwidth at slow to 7.9 to 9.6 MHz.
+
+9.10 Clocks shorted on a shared track
+   Once the track-clock inverter was widened, its ckt segment met the ckb and enable segments that shared one Metal3 track, and LVS found ckb, ckt and ckc as one net. ckt and enxb now have tracks of their own in both channels around the clock rows.
+
+9.11 Tank kick from capture skew
+   The main sampler captures on the falling edge of ck_ref (two inverters) and the dummy on the rising edge (an inverter and a transmission gate). The two paths differ in delay, so the dummy captures the tank at another phase and shares the difference onto sp and sn at each edge. On the schematic this kicked 0.58 to 1.08 fC into the tank against 0.5 fC. Wider first inverters balanced it there, but on the extraction the best sizing still missed at slow, where both edges kick with the same sign. With the widened track-clock inverter of note 9.9, the extracted sampler kicks 0.35, 0.56 and 0.24 fC at tt, slow and fast, and the row stays open.
+
+9.12 Rppd bodies in the extraction
+   Magic extracts each rppd body as a net of its own, tied to ground through a 1e15 ohm resistor, so the body's capacitance to the substrate does not load the resistor's ends.
+
+9.13 Kick bench reading the hold state
+   A first load measurement ran .ac with the clock held high. At fast the operating point fell back to the transient one at time zero, which had the switch off, and the bench read the hold state (0.000006%). The load is read instead from the quadrature part of the pin current over six VCO periods late in each phase. In ngspice control code sgn() returned an empty vector, so the deck uses explicit tests.
+
+9.14 Oscillator deck without an operating point at slow and -40 C
+   With the extracted sampler in the vco bench (pump disabled, switches running), 18 of the 37 points at slow and -40 C failed gmin, source and transient stepping, every one at a Vtune of 0.725 V or above. The sampler's dummy node vdum is held only by its follower, which has no solution of its own near the top of the Vtune range at that corner. A .nodeset of vdum at Vtune lets every point converge, and removing the extraction's 1e15 ohm ties of the floating rppd bodies did not.
+
+9.15 Vtune step at pump enable with the drawn sampler
+   With the extracted sampler the pump enable moves Vtune by 5.83, 4.76 and 7.15 mV at tt, slow and fast against 5 mV, where the schematic sampler gave 0.89 mV. At tt the step peaks about 5.6 ns after enable and settles to 1.1 mV, which is the shape of a current pulse of about 1.5 uA into R1. The dummy node sits within 2 mV of Vtune before enable, and neither wider enable inverters nor a narrower track-clock inverter changed the step, so the pulse has not been traced to its device. This is not yet mended.
+
+10. Spur bench
+==============
+
+10.1 Closed run starting 25 MHz off
+   Trap at the tuning runs' 3 ps step runs the tank 25 MHz slow, so a closed run at 0.5 ps from that Vtune started 25 MHz fast and could not lock. Every tuning frequency is now converted through trap's frequency warp to the closed run's step, and the closed runs start 0.3 to 0.9 MHz from 24 fref.
+
+10.2 Lock point from the pump charge
+   The pump charge of the first hold carried 2 to 4 fC of start-up transient, and its sine fit had no zero crossing. The lock point is fitted instead from the pump's held input (gp minus gn), which is flat to 1% through the hold and follows the sampled tank, and lands within 0.4 ps of the loop bench's detector run at tt.
+
+10.3 Frequency counted in one phase only
+   With a load that changes with the sampling phase, the hold phase runs some 26 MHz above the cycle's mean, and a Vtune set from the hold phase alone put the closed run at 23.989 cycles per reference cycle. The runs that set Vtune count over a whole reference period.
+
+10.4 Tuning runs too short at slow
+   The extracted sampler at slow delays its switch clock by 0.34 ns behind ck_ref, and a tuning run ended before a crossing closed its count. The runs allow 0.5 ns for the clock and end 0.15 ns after their windows.
+
+10.5 Tone pulled by harmonics
+   A tone fit with a linear trend alone let the second harmonic of the phase pull the fundamental by 0.4%. Eight harmonics are fitted beside the tone, and the first reference cycle, in which the tank's amplitude still settles (-61 dBc of AM alone at tt), is left out.

@@ -73,8 +73,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - A sampler that loads the tank more while tracking than while holding frequency-modulates the VCO at fref, and a bench with a fixed-frequency source cannot see it.
      - misses the spur row
      - The spur bench runs the real vcocore with the switching sspd and its dummy and reads the phase modulation from the VCO's zero crossings.
-     - spur bench at every corner
-     - no
+     - spur bench at every corner (row reference_spur); planted case spur_load_modulation, which switches 40 fF onto one tank side in the track phase and must fail that row
+     - yes
    * - R10
      - A 300 ns transistor loop costs about 15 minutes a corner, and a fault on that row reruns it at every corner.
      - degrades CI margin
@@ -191,3 +191,43 @@ The first loop, locked at tt only, was read at a design review: its netlists, be
      - blocks the cold corner
      - The vco deck runs every point at slow and -40 C. The TSPC output pull-up is 2 um, so the stage lifts its output against the keeper in one clock phase. The divider deck searches its operating point without noopiter. The quadrature bench starts at slow and -40 C.
      - rows vco_low_end_cold, vco_high_end_cold, band_overlap_cold, div6_start_cold and quadrature_cold on the slow corner at -40 C
+
+4. Review of the drawn sampler
+==============================
+
+The sspd was drawn, checked by DRC and LVS, and its capacitance-only extraction was simulated in every bench that holds it. The findings below come from those runs. Figures are from the extracted layout in the bench named in the last column, at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A hold capacitor's top plate wired to the wrong net leaves a sampler that still simulates, with a held signal shared into the dummy's node.
+     - breaks the detector unseen
+     - LVS of the drawn sampler against its schematic on every sign-off run.
+     - planted layout fault hold_cap_net, which must fail LVS
+   * - L2
+     - With the drawn wiring (7 fF on gp and gn, 18 fF on each switch clock) and the schematic's clock inverters, the held signal at slow fell from 0.118 V to 0.061 V and the model's pump fit missed by 13.8%, so the model bench gave no figure at slow.
+     - blocks the slow corner
+     - The track-clock inverter is three times wider (MCBP 6 um, MCBN 3 um, three fingers each), which gives 0.092 V held and a 9.6% fit at slow.
+     - model bench at tt, slow and fast on the extraction; pump fit limit of 10% in the fit
+   * - L3
+     - The schematic's pump_mirror fault no longer reached the simulation, because every bench simulates the extracted sampler.
+     - hides a circuit fault
+     - The planted pump_mirror fault widens M5 in the schematic and in the layout script alike, so LVS still matches and the extraction carries the fault.
+     - fault pump_mirror on row cold_lock
+   * - L4
+     - The dummy captures the tank through a path of other delay than the main sampler's, and the sampler kicks 0.564 fC into the tank at slow against 0.5 fC.
+     - raises the spur
+     - Not mended. The spur stays at -54.5 dBc or lower, 12.5 dB inside its row.
+     - row tank_kick of the sampler's own sign-off, open
+   * - L5
+     - With the extracted sampler the pump enable moves Vtune by 5.83 mV at tt and 7.15 mV at fast, against 5 mV, where the schematic sampler gave 0.89 mV.
+     - disturbs handover and wake
+     - Not mended. The dummy node follows Vtune within 2 mV, and the enable and clock inverter sizes do not change the step.
+     - row pump_enable_step at every corner, open
