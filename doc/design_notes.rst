@@ -224,7 +224,7 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
    With the extracted sampler in the vco bench (pump disabled, switches running), 18 of the 37 points at slow and -40 C failed gmin, source and transient stepping, every one at a Vtune of 0.725 V or above. The sampler's dummy node vdum is held only by its follower, which has no solution of its own near the top of the Vtune range at that corner. A .nodeset of vdum at Vtune lets every point converge, and removing the extraction's 1e15 ohm ties of the floating rppd bodies did not.
 
 9.15 Vtune step at pump enable with the drawn sampler
-   With the extracted sampler the pump enable moves Vtune by 5.83, 4.76 and 7.15 mV at tt, slow and fast against 5 mV, where the schematic sampler gave 0.89 mV. At tt the step peaks about 5.6 ns after enable and settles to 1.1 mV, which is the shape of a current pulse of about 1.5 uA into R1. The dummy node sits within 2 mV of Vtune before enable, and neither wider enable inverters nor a narrower track-clock inverter changed the step, so the pulse has not been traced to its device. This is not yet mended.
+   With the extracted sampler the pump enable moves Vtune by 5.83, 4.76 and 7.15 mV at tt, slow and fast against 5 mV, where the schematic sampler gave 0.89 mV. The Metal4 trunk of enx runs 0.6 um beside the trunk of the mirror input db (9.5 fF between them), and the trunk of enxb beside the mirror gate pg (3.5 fF). At enable db jumps by 34 mV and pg dips by 11 mV, and the pump pushes about 1.7 uA into vtune until the mirror settles. On a copy of the extraction without the enable-to-pump couplings the step is 1.98 mV at tt and 2.56 mV at fast. The enable trunks are not yet moved, so the row stays open.
 
 10. Spur bench
 ==============

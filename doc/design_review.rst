@@ -229,5 +229,5 @@ The sspd was drawn, checked by DRC and LVS, and its capacitance-only extraction 
    * - L5
      - With the extracted sampler the pump enable moves Vtune by 5.83 mV at tt and 7.15 mV at fast, against 5 mV, where the schematic sampler gave 0.89 mV.
      - disturbs handover and wake
-     - Not mended. The dummy node follows Vtune within 2 mV, and the enable and clock inverter sizes do not change the step.
+     - Not mended. The enable trunks enx and enxb run beside the pump's mirror nodes db and pg, and the extraction without those couplings gives 1.98 mV at tt and 2.56 mV at fast, so the enable wiring must be moved away from the pump.
      - row pump_enable_step at every corner, open
