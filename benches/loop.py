@@ -236,7 +236,7 @@ def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"loop.py: {', '.join(missing)} not set; run it through signoff")
+        raise SystemExit(f"{Path(sys.argv[0]).name}: {', '.join(missing)} not set; run it through signoff")
     return tuple(Path(os.environ[name]) for name in names)
 
 

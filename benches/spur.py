@@ -354,23 +354,11 @@ def near_lock(closed, tuning, lock_timing):
 
 
 # ------------------------------------------------------------------------------
-# Figures
+# Main
 # ------------------------------------------------------------------------------
 
-def figure(name, value, digits):
-    print(f"{name} = {value:.{digits}f}", flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"spur.py: {', '.join(missing)} not set; run it through signoff")
-    return tuple(Path(os.environ[name]) for name in names)
-
-
 def main():
-    header, netlist, folder = environment()
+    header, netlist, folder = loop.environment()
     try:
         bench = (folder, header, netlist, loop.TopLevel.read(netlist))
         loop.check_nodes(netlist)
@@ -378,11 +366,11 @@ def main():
         lock_timing = lock_point(tuning)
         tune_cpu = loop.cpu_seconds()
         print(f"tuning runs: band, Vtune and Kvco at the spur step, lock point from {len(tuning.points)} runs")
-        figure("band", tuning.band, 0)
-        figure("vtune_lock_v", tuning.vtune, 4)
-        figure("kvco_mhz_per_v", tuning.kvco / 1e6, 1)
-        figure("lock_timing_ps", lock_timing * 1e12, 2)
-        figure("tuning_cpu_s", tune_cpu, 0)
+        loop.figure("band", tuning.band, 0)
+        loop.figure("vtune_lock_v", tuning.vtune, 4)
+        loop.figure("kvco_mhz_per_v", tuning.kvco / 1e6, 1)
+        loop.figure("lock_timing_ps", lock_timing * 1e12, 2)
+        loop.figure("tuning_cpu_s", tune_cpu, 0)
 
         closed = closed_loop(bench, tuning, lock_timing)
         cycles, offset, drift = near_lock(closed, tuning, lock_timing)
@@ -393,17 +381,17 @@ def main():
 
     print(f"closed run: {SPUR_CYCLES} reference cycles from {closed.start * 1e9:.4f} ns "
           f"at a {SPUR_STEP * 1e12:g} ps step")
-    figure("cycles_per_ref", cycles, 5)
-    figure("lock_error_ps", offset * 1e12, 2)
-    figure("vtune_drift_mv", drift * 1e3, 3)
-    figure("vtune_ripple_mv", abs(ripple) * 1e3, 4)
-    figure("ripple_spur_dbc", spurmeasure.ripple_dbc(ripple, tuning.kvco, F_REF), 2)
-    figure("pm_spur_dbc", spur.pm_dbc, 2)
-    figure("upper_spur_dbc", spur.upper_dbc, 2)
-    figure("lower_spur_dbc", spur.lower_dbc, 2)
-    figure("ref_spur_dbc", spur.worst_dbc, 2)
-    figure("spur_cpu_s", loop.cpu_seconds() - tune_cpu, 0)
-    figure("cpu_s", loop.cpu_seconds(), 0)
+    loop.figure("cycles_per_ref", cycles, 5)
+    loop.figure("lock_error_ps", offset * 1e12, 2)
+    loop.figure("vtune_drift_mv", drift * 1e3, 3)
+    loop.figure("vtune_ripple_mv", abs(ripple) * 1e3, 4)
+    loop.figure("ripple_spur_dbc", spurmeasure.ripple_dbc(ripple, tuning.kvco, F_REF), 2)
+    loop.figure("pm_spur_dbc", spur.pm_dbc, 2)
+    loop.figure("upper_spur_dbc", spur.upper_dbc, 2)
+    loop.figure("lower_spur_dbc", spur.lower_dbc, 2)
+    loop.figure("ref_spur_dbc", spur.worst_dbc, 2)
+    loop.figure("spur_cpu_s", loop.cpu_seconds() - tune_cpu, 0)
+    loop.figure("cpu_s", loop.cpu_seconds(), 0)
 
 
 if __name__ == "__main__":
