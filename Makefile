@@ -46,6 +46,21 @@ layout-plot: build/layout/sspd.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/sspd.gds doc/plots/sspd_layout.png
 
 # ------------------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ------------------------------------------------------------------------------
+
+FLOW_WORK := build/flow
+FLOW_GDS  := $(FLOW_WORK)/results/ihp-sg13g2/pinsampler_logic/base/6_final.gds
+
+.PHONY: flow flow-plot
+flow:
+	WORK_HOME=$(FLOW_WORK) flow/run.sh
+
+# the committed picture of the routed logic
+flow-plot: flow
+	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) doc/plots/logic_layout.png --cell pinsampler_logic --height 700
+
+# ------------------------------------------------------------------------------
 # Set-up, main job and tests
 # ------------------------------------------------------------------------------
 

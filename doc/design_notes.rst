@@ -224,7 +224,7 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
    With the extracted sampler in the vco bench (pump disabled, switches running), 18 of the 37 points at slow and -40 C failed gmin, source and transient stepping, every one at a Vtune of 0.725 V or above. The sampler's dummy node vdum is held only by its follower, which has no solution of its own near the top of the Vtune range at that corner. A .nodeset of vdum at Vtune lets every point converge, and removing the extraction's 1e15 ohm ties of the floating rppd bodies did not.
 
 9.15 Vtune step at pump enable with the drawn sampler
-   With the extracted sampler the pump enable moves Vtune by 5.83, 4.76 and 7.15 mV at tt, slow and fast against 5 mV, where the schematic sampler gave 0.89 mV. The Metal4 trunk of enx runs 0.6 um beside the trunk of the mirror input db (9.5 fF between them), and the trunk of enxb beside the mirror gate pg (3.5 fF). At enable db jumps by 34 mV and pg dips by 11 mV, and the pump pushes about 1.7 uA into vtune until the mirror settles. On a copy of the extraction without the enable-to-pump couplings the step is 1.98 mV at tt and 2.56 mV at fast. The enable trunks are not yet moved, so the row stays open.
+   With the extracted sampler the pump enable moved Vtune by 5.83, 4.76 and 7.15 mV at tt, slow and fast against 5 mV, where the schematic sampler gave 0.89 mV. The Metal4 trunk of enx ran 0.6 um beside the mirror input db (9.5 fF) and the node n1 (3.8 fF), and the trunk of enxb beside the mirror gate pg (3.5 fF). At enable db jumped by 34 mV and pg dipped by 11 mV, and the pump pushed about 1.7 uA into vtune until the mirror settled. The enable nets now run down the right side of the cell (enxb, enx and enb at x = 11.7, 12.6 and 13.5 um), where they cross no pump track, and grounded trunks take their old places beside db and pg, so those nodes keep their capacitance. The couplings from the enable nets to the pump fell from 20.6 to 2.9 fF, and the step fell to 1.88, 2.88 and 2.58 mV (signoff sim of the pump_enable bench at each corner on the changed extraction).
 
 10. Spur bench
 ==============

@@ -113,8 +113,8 @@ A second reading of the plan found the cases below. All of them concern the cont
      - The register bus is sampled on clk_ref4, which the converter's controller cannot see, so a one-cycle write can be missed or store mixed data.
      - breaks register access
      - A buffered clk_ref4 is brought out as the bus clock, and the flow constrains the bus against that port.
-     - logic bench driving the bus from the output clock; flow constraints
-     - logic bench yes, flow no
+     - logic bench driving the bus from the output clock; the flow's setup and hold rows, with the bus constrained against pclk and the bench's check that a buffer cell drives pclk
+     - yes
    * - S4
      - A reference step from 392 to 408 MHz needs more than two band steps in FLL, and standby during the first SEARCH keeps a trial code, so an allowed reference ends in cal_fail.
      - misses the reference range
@@ -229,5 +229,5 @@ The sspd was drawn, checked by DRC and LVS, and its capacitance-only extraction 
    * - L5
      - With the extracted sampler the pump enable moves Vtune by 5.83 mV at tt and 7.15 mV at fast, against 5 mV, where the schematic sampler gave 0.89 mV.
      - disturbs handover and wake
-     - Not mended. The enable trunks enx and enxb run beside the pump's mirror nodes db and pg, and the extraction without those couplings gives 1.98 mV at tt and 2.56 mV at fast, so the enable wiring must be moved away from the pump.
-     - row pump_enable_step at every corner, open
+     - The enable trunks, which ran beside the pump's mirror nodes db and pg, are moved to the right side of the cell, and grounded trunks take their places. The step is 1.88, 2.88 and 2.58 mV at tt, slow and fast.
+     - row pump_enable_step at every corner, met

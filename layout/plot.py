@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot.py  picture of the sspd layout
+# plot.py  picture of a layout from its GDS
 # ==============================================================================
 
 import argparse
@@ -30,13 +30,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", nargs="?", default="build/layout/sspd.gds")
     parser.add_argument("png", nargs="?", default="doc/plots/sspd_layout.png")
+    parser.add_argument("--cell", help="cell to draw, by default the single top cell")
     parser.add_argument("--height", type=int, default=1400)
     args = parser.parse_args()
 
     # flat copy that keeps only the port labels, not the texts inside the PCells
     layout = db.Layout()
     layout.read(args.gds)
-    cell = layout.top_cell()
+    cell = layout.cell(args.cell) if args.cell else layout.top_cell()
+    if cell is None:
+        raise SystemExit(f"plot.py: no cell {args.cell} in {args.gds}")
     cell.flatten(True)
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype != 25:

@@ -180,7 +180,8 @@ BIG_CAPS = {
 
 # The clock and enable inputs come in from the left, next to their inverters.
 # Every other port leaves at the bottom edge on a Metal4 trunk, but vcop and vcon,
-# which come down from the top edge on TopMetal1.
+# which come down from the top edge on TopMetal1. The enable nets run down to the
+# steering switches on the right of the pump, clear of its mirror nodes.
 LEFT_PORTS = {"ck_ref": "ch4", "en": "ch4"}
 LEFT_EDGE = -15.9
 
@@ -193,7 +194,7 @@ LEFT_EDGE = -15.9
 TRACKS = {
     "ch1":  ["hp|hn", "vss", "gp|gn", "vcm", "dp|dn", "sp|sn", "ta|tb", "da|db"],
     "ch2":  ["gp|gn", "vss", "ckt", "ckc", "enb", "sp|sn"],
-    "ch3":  ["vcm", "ta|tb", "vdd", "ckb|enb|enx|enxb", "ckt", "cki", "ckc"],
+    "ch3":  ["vcm", "ta|tb", "vdd", "ckb|enb|enx", "ckt|enxb", "cki", "ckc"],
     "ch4":  ["ck_ref", "en", "ckb|enb", "enx", "vss", "ckt", "enxb", "cki", "ckc"],
     "ch5":  ["ck_ref|en|enx", "ckb|enb", "vdd", "ta|ps", "tb", "pb|vcasn|pg", "tp"],
     "ch6":  ["pb", "pg", "vss", "xa|x5|vcasn", "da|x6|xb", "ns|db"],
@@ -216,6 +217,9 @@ TRUNKS = [
     # clocks between the sampler pairs
     ("ckt",       -0.3, "ch2", "ch4"),
     ("ckc",        0.3, "ch2", "ch4"),
+    # grounded trunks beside the mirror input db and the mirror gate pg
+    ("vss",        3.6, "ch4", "ch8"),
+    ("vss",        5.7, "ch4", "ch8"),
     # plates of the MIMs
     ("vss",        2.2, "CHN.bottom", "ch1"),
     ("vss",       -2.2, "CHP.bottom", "ch1"),
@@ -232,15 +236,17 @@ TRUNKS = [
     # ports at the bottom edge
     ("ibias",      7.2, "ch7", "ch9", "edge"),
     ("vtune",     -4.8, "ch8", "ch10", "edge"),
+    # enable, outside the pump
+    ("enxb",      11.7, "ch3", "ch9"),
+    ("enx",       12.6, "ch3", "ch10"),
+    ("enb",       13.5, "ch4", "ch10"),
     # sampler, clock inverters and pump
-    ("enb",        1.8, "ch2", "ch10"),
-    ("enx",        3.6, "ch3", "ch10"),
+    ("enb",        1.8, "ch2", "ch4"),
     ("tb",         7.8, "ch1", "ch5"),
     ("ta",        -7.8, "ch1", "ch5"),
     ("db",         4.2, "ch1", "ch8"),
     ("da",        -4.2, "ch1", "ch8"),
     ("ckb",       -3.6, "ch3", "ch5"),
-    ("enxb",       5.7, "ch3", "ch9"),
     ("en",         2.7, "ch4", "ch9"),
     ("pb",        -5.7, "ch5", "ch7"),
     ("vcasn",      0.3, "ch5", "ch7"),

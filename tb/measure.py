@@ -22,10 +22,21 @@ SETTLED = 5 * PS
 STANDBY = 100 * US
 LIMIT   = 60 * US
 AFTER   = 5 * US
+TRACE_STRIDE = 50
 
 
 def micro(seconds):
     return None if seconds is None else round(seconds / US, 4)
+
+
+def write_trace(path, record, quiet_from, quiet_to):
+    """Timing error and Vtune at every reference edge, every TRACE_STRIDE-th one in standby."""
+    lines = ["time_s,timing_error_s,vtune_v"]
+    for index, (time, error, vtune) in enumerate(zip(record.times, record.errors, record.vtune)):
+        if quiet_from < time < quiet_to and index % TRACE_STRIDE:
+            continue
+        lines.append(f"{time:.9e},{error:.6e},{vtune:.6f}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 async def cold_start(dut, params, fref):
@@ -80,8 +91,11 @@ async def measure(dut):
         first = next(i for i, time in enumerate(record.times) if time >= end)
         settle = settle_time(record.times[first:], record.errors[first:], SETTLED)
         result["standby_us"] = micro(STANDBY)
+        result["release_s"] = harness.release_time
+        result["wake_s"] = end
         result["relock_us"] = micro(None if settle is None else settle - end)
         result["locked_after_wake"] = int(dut.locked.value) == 1
+        write_trace(Path(os.environ["LOGIC_JSON"]).with_suffix(".csv"), record, end - STANDBY + AFTER, end - AFTER)
 
     elif case == "bands":
         result["bands"] = []

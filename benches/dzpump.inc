@@ -1,6 +1,5 @@
-dzpump dead zone and switch kick of the frequency helper
 * ==============================================================================
-* dzpump.sp  helper dead zone and switch kick
+* dzpump.inc  helper dead-zone and kick deck, both sides
 * ==============================================================================
 * The pump is enabled through the operating point, so its bias and idle
 * steering are settled before the first edge. The pfd lets go of its reset
@@ -94,14 +93,8 @@ let step   = 8e-12
 let span   = 500e-12
 let failed = 0
 
-let results = vector(2)
-let kicks   = vector(2)
-let signs   = vector(2)
-let signs[0] = 1
-let signs[1] = -1
-
 * ------------------------------------------------------------------------------
-* Bisection on each sign
+* Bisection on the deck's side
 * ------------------------------------------------------------------------------
 * Every transient leaves its plot, so loop state is kept in the const plot and
 * each result is carried over in a shell variable. The offset moves the source
@@ -111,114 +104,100 @@ let signs[1] = -1
 * The first trial, at the widest spacing, also gives the switch kick: the
 * charge of the pulse less its mean current times its width at half that
 * current, which is what the switches add at their edges whatever the width.
-let k = 0
-while k < 2
-  let lo = 0
-  let hi = span
-  let hi_spacing = 0
-  let trial = hi
-  let probe = 1
-  while probe > 0
-    let offset_now = signs[k]*trial
-    alterparam offset = $&offset_now
-    reset
-    tran 5p $&tstop
-    let sense  = signs[k]
-    let ipump  = sense*i(vtune)
-    let qcycle = 1
-    let tref_edge = -1
-    let tfb_edge  = -1
-    meas tran qcycle integ ipump from=$&t1 to=$&t2
-    meas tran tref_edge when v(ck_ref)=$&half rise=1 from=$&t1 to=$&t2
-    let fb_from = tref_edge - span - 0.2e-9
-    let fb_to   = tref_edge + span + 0.2e-9
-    meas tran tfb_edge  when v(fb400)=$&half rise=1 from=$&fb_from to=$&fb_to
-    let spacing = tfb_edge - tref_edge
-    let bad = 0
-    if qcycle = 1 or tref_edge < 0 or tfb_edge < 0
+let lo = 0
+let hi = span
+let hi_spacing = 0
+let trial = hi
+let probe = 1
+while probe > 0
+  let offset_now = side*trial
+  alterparam offset = $&offset_now
+  reset
+  tran 5p $&tstop
+  let ipump  = side*i(vtune)
+  let qcycle = 1
+  let tref_edge = -1
+  let tfb_edge  = -1
+  meas tran qcycle integ ipump from=$&t1 to=$&t2
+  meas tran tref_edge when v(ck_ref)=$&half rise=1 from=$&t1 to=$&t2
+  let fb_from = tref_edge - span - 0.2e-9
+  let fb_to   = tref_edge + span + 0.2e-9
+  meas tran tfb_edge  when v(fb400)=$&half rise=1 from=$&fb_from to=$&fb_to
+  let spacing = tfb_edge - tref_edge
+  let bad = 0
+  if qcycle = 1 or tref_edge < 0 or tfb_edge < 0
+    let bad = 1
+  end
+  let kick = 0
+  if trial = span
+    let ipeak = 0
+    let ta    = -1
+    let tb    = -1
+    let iflat = 0
+    let tr    = -1
+    let tf    = -1
+    meas tran ipeak max ipump from=$&t1 to=$&t2
+    let level = ipeak/2
+    meas tran ta when ipump=$&level rise=1 from=$&t1 to=$&t2
+    meas tran tb when ipump=$&level fall=1 from=$&ta to=$&t2
+    let tc = ta + (tb - ta)/4
+    let td = tb - (tb - ta)/4
+    meas tran iflat avg ipump from=$&tc to=$&td
+    let level = iflat/2
+    meas tran tr when ipump=$&level rise=1 from=$&t1 to=$&t2
+    meas tran tf when ipump=$&level fall=1 from=$&tr to=$&t2
+    let kick = qcycle - iflat*(tf - tr)
+    if ta < 0 or tb < 0 or tr < 0 or tf < 0 or iflat <= 0
       let bad = 1
     end
-    let kick = 0
-    if trial = span
-      let ipeak = 0
-      let ta    = -1
-      let tb    = -1
-      let iflat = 0
-      let tr    = -1
-      let tf    = -1
-      meas tran ipeak max ipump from=$&t1 to=$&t2
-      let level = ipeak/2
-      meas tran ta when ipump=$&level rise=1 from=$&t1 to=$&t2
-      meas tran tb when ipump=$&level fall=1 from=$&ta to=$&t2
-      let tc = ta + (tb - ta)/4
-      let td = tb - (tb - ta)/4
-      meas tran iflat avg ipump from=$&tc to=$&td
-      let level = iflat/2
-      meas tran tr when ipump=$&level rise=1 from=$&t1 to=$&t2
-      meas tran tf when ipump=$&level fall=1 from=$&tr to=$&t2
-      let kick = qcycle - iflat*(tf - tr)
-      if ta < 0 or tb < 0 or tr < 0 or tf < 0 or iflat <= 0
-        let bad = 1
-      end
-      let flat_ua  = iflat*1e6
-      let width_ps = (tf - tr)*1e12
-      echo "pump $&flat_ua uA for $&width_ps ps"
-    end
-    set qtext = "$&qcycle"
-    set stext = "$&spacing"
-    set ktext = "$&kick"
-    set btext = "$&bad"
-    setplot const
-    destroy all
-    let q = $qtext
-    let spacing = $stext
-    if $btext = 1
-      echo "error: a measurement failed at offset $&offset_now"
+    let flat_ua  = iflat*1e6
+    let width_ps = (tf - tr)*1e12
+    echo "pump $&flat_ua uA for $&width_ps ps"
+  end
+  set qtext = "$&qcycle"
+  set stext = "$&spacing"
+  set ktext = "$&kick"
+  set btext = "$&bad"
+  setplot const
+  destroy all
+  let q = $qtext
+  let spacing = $stext
+  if $btext = 1
+    echo "error: a measurement failed at offset $&offset_now"
+    let failed = 1
+  end
+  let spacing_ps = spacing*1e12
+  let charge_fc  = q*1e15
+  echo "edge spacing $&spacing_ps ps, charge $&charge_fc fC"
+  if trial = span
+    let kick_side = $ktext
+    let hi_spacing = spacing
+    if q < qmin
+      echo "error: no pump charge at the widest spacing"
       let failed = 1
     end
-    let spacing_ps = spacing*1e12
-    let charge_fc  = q*1e15
-    echo "edge spacing $&spacing_ps ps, charge $&charge_fc fC"
-    if trial = span
-      let kicks[k] = $ktext
+  else
+    if q > qmin
+      let hi = trial
       let hi_spacing = spacing
-      if q < qmin
-        echo "error: no pump charge at the widest spacing"
-        let failed = 1
-      end
     else
-      if q > qmin
-        let hi = trial
-        let hi_spacing = spacing
-      else
-        let lo = trial
-      end
-    end
-    let trial = (lo + hi)/2
-    if hi - lo <= step
-      let probe = 0
+      let lo = trial
     end
   end
-  let results[k] = abs(hi_spacing)
-  let k = k + 1
+  let trial = (lo + hi)/2
+  if hi - lo <= step
+    let probe = 0
+  end
 end
+let result = abs(hi_spacing)
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-let deadzone_up_ps = results[0]*1e12
-let deadzone_dn_ps = results[1]*1e12
-let deadzone_ps    = vecmin(results)*1e12
-let kick_up_fc     = kicks[0]*1e15
-let kick_dn_fc     = kicks[1]*1e15
-let kick_fc        = vecmax(abs(kicks))*1e15
+let deadzone_ps = result*1e12
+let kick_fc     = abs(kick_side)*1e15
 if failed = 0
-  echo "deadzone_up_ps = $&deadzone_up_ps"
-  echo "deadzone_dn_ps = $&deadzone_dn_ps"
   echo "deadzone_ps = $&deadzone_ps"
-  echo "kick_up_fc = $&kick_up_fc"
-  echo "kick_dn_fc = $&kick_dn_fc"
   echo "kick_fc = $&kick_fc"
 end
 .endc
-.end
