@@ -15,8 +15,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 
 from measure import AFTER, LIMIT  # noqa: E402
+from model import noise  # noqa: E402
 from model.fit import SimulationError, fit_corner  # noqa: E402
 from model.linear import loop_margins, worst  # noqa: E402
+from model.loop import N_DIVIDE  # noqa: E402
+from model.noise_decks import measure_noise, pump_transconductance  # noqa: E402
 
 HARNESS = ROOT / "tb" / "run.py"
 F_LOCK  = 400e6
@@ -83,6 +86,43 @@ def operating_point(row):
     if not (math.isfinite(fref) and math.isfinite(vtune) and 0 <= band < 16):
         raise SimulationError(f"cold start out of range {row!r}")
     return fref, band, vtune, locked
+
+
+# ------------------------------------------------------------------------------
+# Noise estimate
+# ------------------------------------------------------------------------------
+
+def jitter_estimate(header, netlist, folder, params, row, source):
+    """Integrated jitter of the loop locked as in row, printed by source, with phase_noise.json."""
+    start = cpu_seconds()
+    f_vco = N_DIVIDE * row.fref_hz
+    inputs = measure_noise(header, netlist, folder / "noise", row.band, row.vtune_v, f_vco,
+                           report=lambda line: print(f"noise: {line}"))
+    loop = noise.Loop(kpd=row.kpd_a_per_rad, kvco=row.kvco_hz_per_v, r1=params.r1_ohm, c1=params.c1_f,
+                      c2=row.c2_f, fref=row.fref_hz, taus=params.pump_tau_s)
+    result = noise.estimate(inputs, loop, params.temp_c, pump_transconductance(params), params.pump_duty, f_vco)
+    spent = cpu_seconds() - start
+
+    details = result.details
+    table = result.table()
+    table.update(corner=params.corner, temp_c=params.temp_c, generated_by=params.generated_by)
+    (folder / "phase_noise.json").write_text(json.dumps(table, indent=1) + "\n")
+    print(f"noise: Gamma_rms {details['gamma_rms']:.3f}, Gamma_dc {details['gamma_dc']:+.4f}, "
+          f"q_max {details['q_max_c'] * 1e15:.1f} fC, free-running VCO {details['vco_free_dbc_hz_at_1mhz']:.1f} dBc/Hz "
+          f"at 1 MHz from {f_vco / 1e9:.1f} GHz")
+    print(f"noise: held kT/C {details['held_rms_v'] * 1e3:.3f} mV rms, "
+          f"reference edge {details['edge_rms_s'] * 1e15:.1f} fs rms")
+    print(f"jitter_ps = {result.total_jitter_s * 1e12:.4f}")
+    for name in noise.SOURCES:
+        print(f"jitter_{name}_ps = {result.jitter_s[name] * 1e12:.4f}")
+    print(f"noise_cpu_s = {spent:.1f}")
+    print("note: the reference source's own noise is outside the IP and left out of jitter_ps")
+    print("note: the dividers and output drivers are not among the noise sources and are left out of jitter_ps")
+    print(f"source: jitter_ps is an estimate from simulated sensitivities and device noise, because ngspice has no "
+          f"periodic noise analysis: the VCO's impulse sensitivity function from {len(details['kick_phases'])} "
+          f"charge kicks in one transient and .noise at {len(inputs.white_a2)} bias points of its cycle, .noise of "
+          f"the sampler and pump and of refbuf, and 4kT/R1, each shaped by the linear loop of the {source} "
+          f"at {row.fref_hz / 1e6:.0f} MHz and integrated at {f_vco / 2e9:.1f} GHz from 10 kHz to 40 MHz")
 
 
 # ------------------------------------------------------------------------------
@@ -172,6 +212,15 @@ def main():
     print(f"source: bw_min_mhz, bw_max_mhz, pm_min_deg from the linear loop of the {source}, "
           f"over {len(starts)} reference frequencies from {min(FREFS) / 1e6:.0f} to {max(FREFS) / 1e6:.0f} MHz, "
           f"each in the band and at the Vtune where the RTL settled it")
+
+    lock_row = next((row for row in rows if abs(row.fref_hz - F_LOCK) < 1.0), None)
+    if lock_row is None:
+        print(f"note: jitter_ps not printed, the loop did not lock at {F_LOCK / 1e6:.0f} MHz")
+    else:
+        try:
+            jitter_estimate(header, netlist, folder, params, lock_row, source)
+        except (SimulationError, ValueError) as error:
+            print(f"note: jitter_ps not printed, the noise estimate failed: {error}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 

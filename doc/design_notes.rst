@@ -243,3 +243,54 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
 
 10.5 Tone pulled by harmonics
    A tone fit with a linear trend alone let the second harmonic of the phase pull the fundamental by 0.4%. Eight harmonics are fitted beside the tone, and the first reference cycle, in which the tank's amplitude still settles (-61 dBc of AM alone at tt), is left out.
+
+11. Logic flow
+==============
+
+11.1 Router stuck beside the supply ring
+   One Metal3 spacing violation between the clk_fb4 pin and a via stack from the Metal1 rails to the ring took the detailed router 16 more iterations, and the whole flow 17 CPU minutes. The pins now sit on the top and bottom edges only (PLACE_PINS_ARGS) at 50 % utilisation, and routing converges by its third iteration in 8 to 10 CPU minutes.
+
+11.2 No clock tree for clk_ref4
+   buffer_ports put a buffer on the pclk port, and the tree builder then skipped the whole clk_ref4 net (CTS-0105), which left 195 sinks on one net with 1.3 ns of slew and a fanout violation. Every slack was still positive, so the timing rows passed. A hook before clock tree synthesis (flow/pclk.tcl) marks that buffer as a netlist cell, and clk_ref4 gets its tree of 43 buffers. The flow bench prints the slew, capacitance and fanout violations, which a missing tree leaves, and the project row flow_electrical holds them at zero.
+
+11.3 Bus hold against the output clock
+   The bus is constrained against pclk with 30 % of the period for the controller and no hold margin of its own, so prdata must change only after pclk has left the block. The flow meets it with delay cells on prdata (hold slack 0.16 ns at fast).
+
+12. Power bench
+===============
+
+12.1 Free-running dividers
+   With their clocks at DC the three cml_div2 in the power deck ran free, which cost about five solver iterations a time point and put the run far over a minute of CPU. The CML blocks there only load the bias outputs, so they sit unpowered with their inputs at ground, and each bias output still sinks into the block's own reference diode. Bias power moved by 0.003 % at tt.
+
+12.2 Operating point at slow
+   At slow and 105 C the operating point failed every stepping method until the pfd and the dividers were taken out, so the dynamic nodes were the cause. The deck holds div_rst through the operating point and releases it through 50 ohm at 0.3 ns.
+
+12.3 Averages over an empty window
+   A failed meas keeps its sentinel, but an avg over a window without data returns 0. The deck checks that every supply current is negative and that each clock edge lies after the start of its window.
+
+13. Sign-off time
+=================
+
+13.1 Fault run of the helper bench
+   The dead-zone bench bisected both sides in one deck, 14 transients and 9 minutes a corner, and its fault reran it at every corner in two rounds, 18 minutes of the sign-off. Each side is now its own deck (dzpump_up, dzpump_dn), so the sign-off runs them side by side, and the fault, which removes the up side's window, reruns the up side alone. The figures of each side are those of the two-sided deck (127.366 ps and 3.054 fC up, 224.21 ps and 0.282 fC dn at tt, signoff sim of each).
+
+14. Noise estimate
+==================
+
+14.1 Sampler edges in the kicked run
+   The switching sampler puts about 0.35 fC on the tank at each edge, which corrupted the phase shifts of the ISF kicks. The kicked run holds the reference after its first edge, so the sampler keeps one switch state and its dummy keeps the tank load the same.
+
+14.2 Amplitude recovery after a kick
+   The amplitude's recovery goes on moving the phase for about 0.5 ns after a kick, about 35 % of the step at 0.1 ns, and a free tail for each kick left the ISF ragged. One decay rate for all kicks (a 40-point search) with tail sizes that follow a two-harmonic series in the kick phase fits with a residual of 0.024, and lets the kicks sit two cycles apart.
+
+14.3 Operating point of each .noise
+   Every .noise solves its own operating point. Gmin stepping from the start needed source stepping at three of six cycle points at -40 C (87 CPU s for the estimate). A plain Newton start and one two-point analysis a cycle point, covering 100 kHz and the carrier, bring it to 36 to 57 s.
+
+14.4 Log lines broken by ngspice's notes
+   ngspice's notes on stderr broke into the printed noise lines at slow and at tt and 105 C, and the parse found no output density. Each analysis now writes its own file, and each cycle point must show its own spectrum plot.
+
+14.5 Sampler in hold without an operating point
+   A static hold leaves the hold nodes floating, so every stepping method failed and ngspice fell back to a transient operating point. The sampler's noise deck runs in track with the pump input shorted, and the integrated tracked noise gives the kT/C that each hold captures.
+
+14.6 Flicker generators of one name
+   PSP lists two flicker generators under one name and the kit's resistors carry names with spaces, so flicker is kept generator by generator.

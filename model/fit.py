@@ -146,15 +146,16 @@ xbias bias_en ib_vco ib_div1 ib_div2 ib_drvi ib_drvq ib_sspd ib_dz ib_dummy vdd 
 HOLD_START = ".ic v(xsspd.hp)={vdd/4} v(xsspd.hn)={vdd/4} v(xsspd.dp)={vdd/4} v(xsspd.dn)={vdd/4}\n"
 
 
-def reference(name, node, delay="0"):
+def reference(name, node, delay="0", period=T_REF):
     """400 MHz reference through 50 ohm with 100 ps edges.
 
     The second source steps the operating point to the mean of the square
-    wave, so the coupling capacitor of refbuf starts charged.
+    wave, so the coupling capacitor of refbuf starts charged. A period
+    longer than the run gives one rising edge and a level held after it.
     """
     half = REF_SWING / 2
     return (f"v{name}a {name}_a 0 pulse({-half} {half} {delay} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-            f"{T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})\n"
+            f"{period / 2 - REF_EDGE:.6e} {period:.6e})\n"
             f"v{name}m {name}_a {name}_s pulse({-half} 0 0 10p 10p 1 2)\n"
             f"r{name} {name}_s {node} 50\n")
 
@@ -181,17 +182,14 @@ def trap_correction(f_measured, step):
     return math.tan(math.pi * f_measured * step) / (math.pi * step)
 
 
-def measure_tuning(header, netlist, folder, points, name="tuning", bias=""):
-    """Frequency and differential amplitude of the VCO at (code, Vtune) points.
+def tuning_body(bias="", reference_period=T_REF, code=0, vtune=0.6):
+    """The VCO with its loads, at parameters code, vt and kick, for transient runs.
 
     The VCO runs with the switching sampler (pump off), the first divider and
-    the tank wires on its tank, and the bias block feeding all of them. A
-    point whose run stops early is run again with the next tank kick, because
-    the bias core's operating point can fail at one point of a sweep and not
-    at its neighbours.
+    the tank wires on its tank, and the bias block feeding all of them.
     """
-    body = (SUPPLIES + bias + reference("ref", "ref_in") +
-            ".param code = 0\n.param vt = 0.6\n.param kick = 0.02\n"
+    return (SUPPLIES + bias + reference("ref", "ref_in", period=reference_period) +
+            f".param code = {code}\n.param vt = {vtune}\n.param kick = 0.02\n"
             "vb0 b0 0 {vdd*(code-2*floor(code/2))}\n"
             "vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}\n"
             "vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}\n"
@@ -206,6 +204,16 @@ def measure_tuning(header, netlist, folder, points, name="tuning", bias=""):
             "xwckref ck_ref 0 cparasitic c=12f\n"
             ".ic v(tankp)={vdd25+kick} v(tankn)={vdd25-kick}\n" + HOLD_START +
             ".options method=trap\n")
+
+
+def measure_tuning(header, netlist, folder, points, name="tuning", bias=""):
+    """Frequency and differential amplitude of the VCO at (code, Vtune) points.
+
+    A point whose run stops early is run again with the next tank kick, because
+    the bias core's operating point can fail at one point of a sweep and not
+    at its neighbours.
+    """
+    body = tuning_body(bias)
     folder = Path(folder)
     pending = list(range(len(points)))
     for attempt, kick in enumerate(VCO_KICKS):

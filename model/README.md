@@ -41,6 +41,19 @@ The tank follows 1/f² = L (C0 + bank + Cvar(Vtune)), so the bank bits add fixed
 
 The loop gain is K_pd Z(s) 2π Kvco / s, with the pump poles and a delay of half a reference period for the sample and hold. The bandwidth is the closed-loop -3 dB frequency and the phase margin is taken at the open-loop crossover. The model bench takes them at the band and Vtune in which the RTL settles each reference frequency. A start that never settles within 5 ps counts as its whole run (65 us for a cold start, 5 us after standby), so a loop without a lock point still prints cold_lock_us and relock_us over their limits, and no bandwidth or margin.
 
-## 4 Limits
+## 4 Phase noise and jitter
+
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (model/noise.py, decks in model/noise_decks.py). The model bench makes it at the band and Vtune where the RTL settles the loop at 400 MHz.
+
+| Source | Run | Into the loop as |
+|---|---|---|
+| VCO | one transient of the oscillator with its sampler, first divider and wires, kicked 20 times by 5 fC two cycles apart; .noise at six points of its cycle with the tank held at its instantaneous voltages | the impulse sensitivity function Γ(φ) and the white and flicker current densities into the tank, combined as Hajimiri and Lee give it (Γ_rms for the white part at the carrier, Γ_dc for flicker) |
+| sampler and pump | .noise of the sspd with the pump input shorted, and the tracked noise on the hold capacitors | a current noise into vtune, and the held kT/C as a detector input noise |
+| reference buffer | .noise of refbuf over its edge slew | white edge jitter, multiplied like the reference |
+| R1 | 4kT/R1 | a voltage noise in the filter |
+
+Each source is shaped by the linear loop of section 3 at the corner, computed at 9.6 GHz and referred to 4.8 GHz, and the sum is integrated from 10 kHz to 40 MHz. The reference source, the dividers and the drivers are left out. Each kick's lasting phase shift is read from the zero crossings with one decay rate of the amplitude's recovery for all kicks, which leaves Γ_dc uncertain to about 0.05. It enters only the flicker part, which the loop suppresses.
+
+## 5 Limits
 
 The varactors' share of C2 is their small-signal capacitance at the operating point, not an average over the tank swing. The dead zone is extrapolated from two pulse widths on each side, so a switch kick that every passing pulse carries shows as a narrower dead zone. The tuning table is only as fine as the Vtune sweep in steps of 0.2 V, which suits a varactor whose Kvco stays within 15% over 0.2 to 1.0 V. Across a knee 0.3 V wide, Kvco can be off by up to 12% of its peak value.
