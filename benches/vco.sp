@@ -82,16 +82,19 @@ Iqcoil  cq_n cq_p sin(0 1m 9.6e9)
 * A few millivolts of differential kick, held through the operating point,
 * start the tank within 1 ns. A larger kick collapses the first time step.
 .ic v(tankp)={vdd25+tkick} v(tankn)={vdd25-tkick}
-* The drawn sampler's dummy-node follower has no operating point of its own
-* at slow and -40 C near the top of the Vtune range, where gmin and source
-* stepping failed at every Vtune of 0.725 V and above. A start level at Vtune
-* on that node lets every point converge.
-.nodeset v(xsspd.vdum)={vt}
+* With the tank kick held, the drawn sampler has no operating point of its
+* own at slow and -40 C: its dummy-node follower failed gmin and source
+* stepping at every Vtune of 0.725 V and above, and with the enable wiring
+* redrawn every point failed from the vcm divider. Start levels at Vtune on
+* the dummy node and at vdd/4, the divider's own level, on vcm let every point
+* converge.
+.nodeset v(xsspd.vdum)={vt} v(xsspd.vcm)={vdd/4}
 * At -40 C the operating point of the whole deck fails gmin and source stepping
-* at random points. A 10 pS shunt on every node, 1 nS of gmin and a 1 nA current
-* tolerance let all of them converge. Every current here is a microampere or
-* more, and no printed figure moves by more than 0.1%.
-.options method=trap rshunt=1e11 gmin=1e-9 abstol=1e-9
+* at random points, and at slow the self-heated npn of the bias core take NaN
+* on their thermal nodes in the first iteration. A 1 nS shunt on every node,
+* 1 nS of gmin and a 1 nA current tolerance let all of them converge. Every
+* current here is a microampere or more.
+.options method=trap rshunt=1e9 gmin=1e-9 abstol=1e-9
 
 .control
 set wr_vecnames

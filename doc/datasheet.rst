@@ -90,7 +90,7 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). The sampler and pump is the one drawn block, and every bench that holds it (vco, dzpump, quadrature, pump_enable, leakage, loop, model, spur, sspd_kick) simulates its extracted layout with the other blocks as schematics. The figures of those benches come from runs of commit a28cad8, whose circuits, benches and model are those of this datasheet: vco, loop, model and sspd_kick from `signoff sim CONFIG BENCH --corner CORNER`, the others from the clean-clone sign-off run of that commit. The tspc_div6 bench holds no sampler, and its figures come from the clean-clone sign-off run of commit 2772980 on the same circuits. Every sign-off run that .ci/run starts repeats them all. The crossing runs of the second table were made with `signoff sim signoff/pinsampler.toml BENCH --corner CORNER --at ...` on the schematic sampler before it was drawn, with two exceptions on the extracted sampler: the VCO rows at slow and -40 C come from the vco deck of this datasheet's commit (with the start level of its dummy node, Design notes section 9.14) run at that crossing on the extraction of commit a28cad8, and the relock row is the model bench's run at 105 C at every corner.
+The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit c2ca55a (`.ci/run`, which runs `signoff run` on every configuration), whose circuits, benches and model are those of this datasheet, except the vco rows at tt and slow. Those come from `signoff sim signoff/pinsampler.toml vco --corner CORNER` runs of this datasheet's vco deck, whose start levels and node shunt let every point converge at slow and -40 C (Design notes section 9.14), on the same extraction. The fast column of the vco rows comes from the sign-off run itself, whose vco deck had a 10 pS node shunt and no start level on vcm and converged every point at fast, because the run of this datasheet's deck at fast was stopped by its time-out before it ended. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
 
 The table gives the figures against their limits.
 
@@ -103,182 +103,258 @@ The table gives the figures against their limits.
      - fast
      - Limit
      - Bench
+     - Source
    * - lowest VCO frequency (GHz)
      - 8.850
      - 8.470
      - 9.274
      - at most 9.40
      - vco
+     - extracted
    * - highest VCO frequency (GHz)
      - 10.379
-     - 9.973
+     - 9.974
      - 10.817
      - at least 9.80
      - vco
+     - extracted
    * - least band overlap (% of a step)
      - 74.1
-     - 52.9
-     - 89.8
+     - 52.8
+     - 89.9
      - at least 30
      - vco
+     - extracted
    * - Kvco over Vtune 0.35 to 0.85 V (MHz/V)
      - 197 to 206
      - 195 to 216
      - 195 to 207
      -
      - vco
+     - extracted
    * - coil Q at 9.6 GHz, differential
-     - 11.08
+     - 11.09
      - 10.38
      - 11.46
      - 10 to 12
      - vco
+     - extracted
    * - worst npn Vce in the VCO (V)
-     - 1.373
+     - 1.374
      - 1.379
      - 1.430
      - at most 1.6
      - vco
+     - extracted
    * - worst thin-oxide gate voltage on the tank (V)
      - 1.244
      - 1.183
      - 1.304
      - at most 1.32
      - vco
-   * - helper dead zone (ps)
-     - 127.4
-     - 173.9
-     - 109.2
+     - extracted
+   * - helper dead zone, up and dn pulses (ps)
+     - 127.4, 224.2
+     - 173.9, 310.5
+     - 109.2, 164.3
      - at least 63
-     - dzpump
-   * - helper switch kick (fC)
-     - 3.05
-     - 2.72
-     - 5.53
+     - dzpump_up, dzpump_dn
+     - extracted
+   * - helper switch kick, up and dn pulses (fC)
+     - 3.05, 0.28
+     - 1.99, 2.72
+     - 5.53, 3.64
      - at most 8
-     - dzpump
+     - dzpump_up, dzpump_dn
+     - extracted
    * - divide-by-6 start, worst of 8 states (cycles)
      - 1
      - 1
      - 1
      - at most 3
      - tspc_div6
+     - schematic
    * - divide-by-6 ratio
      - 5.998
      - 6.002
      - 6.001
      - 5.99 to 6.01
      - tspc_div6
+     - schematic
    * - worst voltage across a thin-oxide device of the dividers (V)
      - 1.453
      - 1.339
      - 1.425
      - at most 1.32, not met
      - tspc_div6
+     - schematic
    * - quadrature error without mismatch (deg)
      - 0.022
      - 0.081
      - 0.037
      - at most 2
      - quadrature
+     - extracted
    * - quadrature error, worst of 20 mismatch samples (deg)
      - 1.416
      -
      -
      - at most 2
      - quadrature
+     - extracted
    * - Vtune step at pump enable (mV)
-     - 5.83
-     - 4.76
-     - 7.15
-     - at most 5, not met at tt and fast
+     - 1.88
+     - 2.88
+     - 2.58
+     - at most 5
      - pump_enable
+     - extracted
    * - standby leakage into vtune (nA)
      - 0.028
      - 0.097
      - 0.055
      - at most 1
      - leakage
+     - extracted
    * - reference spur, larger sideband (dBc)
      - -56.99
      - -54.45
      - -58.94
      - at most -42
      - spur
+     - extracted
    * - charge kicked into the tank per clock edge (fC)
-     - 0.349
-     - 0.564
-     - 0.243
+     - 0.359
+     - 0.551
+     - 0.252
      - at most 0.5, not met
      - sspd_kick
+     - extracted
    * - tank load change between track and hold (%)
-     - 1.99
-     - 1.33
-     - 2.34
+     - 1.98
+     - 1.34
+     - 2.33
      - at most 10
      - sspd_kick
+     - extracted
+   * - power of refbuf, sspd and bias (mW)
+     - 2.48
+     -
+     -
+     - at most 3
+     - power
+     - extracted
    * - loop settled timing error, last 20 reference cycles (ps)
-     - 1.952
-     - 2.424
-     - 1.749
+     - 1.859
+     - 2.407
+     - 1.754
      - at most 5
      - loop, settling run
+     - extracted
    * - timing drift in lock (ps per reference cycle)
-     - 0.0499
-     - 0.0487
-     - 0.0660
+     - 0.0511
+     - 0.0480
+     - 0.0635
      - at most 0.1
      - loop, settling run
+     - extracted
    * - VCO cycles per reference cycle, last 20 cycles
-     - 24.00047
-     - 24.00047
-     - 24.00067
+     - 24.00048
+     - 24.00046
+     - 24.00066
      - 23.99 to 24.01
      - loop, settling run
+     - extracted
    * - VCO cycles in ten reference cycles from a 30 ps error
-     - 239.927
-     - 239.939
-     - 239.924
+     - 239.917
+     - 239.926
+     - 239.913
      - 239.5 to 240.5
      - loop, ten-cycle run
+     - extracted
    * - correction of the timing error in ten cycles (%)
-     - 23.5
-     - 19.3
-     - 24.6
+     - 26.8
+     - 23.1
+     - 28.3
      - at least 10
      - loop, ten-cycle run
+     - extracted
    * - model against the transistor runs (%)
-     - 5.9
-     - 10.4
-     - 7.1
+     - 6.4
+     - 11.0
+     - 7.3
      - at most 20
      - loop
+     - extracted and model
    * - power of both supplies with output drive (mW)
      - 71.77
      - 62.06
      - 82.33
      - at most 120
-     - loop, settling run
+     - loop, ten-cycle run
+     - extracted
    * - cold lock (us)
-     - 13.60
+     - 13.61
      - 13.76
-     - 14.12
+     - 14.13
      - at most 20
      - model
+     - model
+   * - relock after 100 us of standby at 105 C (us)
+     - 0.273
+     - 0.360
+     - 0.287
+     - at most 1.0 (stretch 0.5)
+     - model
+     - model
    * - closed-loop bandwidth over 392 to 408 MHz (MHz)
-     - 8.47 to 10.79
-     - 7.89 to 9.58
-     - 7.40 to 9.21
+     - 8.46 to 10.78
+     - 7.92 to 9.61
+     - 7.38 to 9.20
      - 5 to 12
+     - model
      - model
    * - phase margin, worst over 392 to 408 MHz (deg)
      - 58.6
-     - 57.3
+     - 57.2
      - 59.1
      - at least 55
      - model
+     - model
+   * - integrated jitter at 4.8 GHz, 10 kHz to 40 MHz (ps rms)
+     - 0.089
+     - 0.114
+     - 0.086
+     - at most 1.5 (stretch 1.2)
+     - model
+     - model, estimate from .noise and the ISF
+   * - logic bench failures, unknown outputs after reset
+     - 0, 0
+     -
+     -
+     - 0
+     - logic
+     - RTL on the model
+   * - logic DRC and electrical violations after routing
+     - 0, 0
+     -
+     -
+     - 0
+     - flow
+     - routed
+   * - logic setup and hold slack at slow and at fast (ns)
+     - 3.614, 0.142 and 4.325, 0.101
+     -
+     -
+     - at least 0
+     - flow
+     - routed
 
-The block benches were also run at the crossings of the specification's ranges, slow at -40 C and fast at 105 C with the low supplies (1.14 V, 2.375 V). The table gives those runs.
+The figure below shows the tuning curves of the vco bench's run at tt (doc/plots/plot_tuning.py on its vco_tuning.dat).
+
+.. image:: plots/tuning_curves.png
+
+The block benches were also run at the crossings of the specification's ranges, slow at -40 C and fast at 105 C with the low supplies (1.14 V, 2.375 V). The sign-off run of commit c2ca55a holds the slow, -40 C runs of the tspc_div6 and quadrature benches, and the 105 C runs of the leakage bench and of the model bench at tt and fast, and those entries come from it. The slow, -40 C entries of the vco bench come from the `signoff sim` run of this datasheet's vco deck at that crossing. The other entries were made with `signoff sim signoff/pinsampler.toml BENCH --corner CORNER --at ...` on the schematic sampler before it was drawn. The table gives those runs.
 
 .. list-table::
    :header-rows: 1
@@ -296,13 +372,13 @@ The block benches were also run at the crossings of the specification's ranges, 
      - at most 9.40 / at least 9.80
      - vco
    * - least band overlap (% of a step)
-     - 53.3
+     - 53.2
      -
      - 105.6
      - at least 30
      - vco
    * - quadrature error without mismatch (deg)
-     - 0.070
+     - 0.074
      - 0.037
      - 0.019
      - at most 2
@@ -313,12 +389,12 @@ The block benches were also run at the crossings of the specification's ranges, 
      - 1 and 1.301
      - at most 3 and 1.32
      - tspc_div6
-   * - helper dead zone (ps)
+   * - helper dead zone, the narrower side (ps)
      - 176.6
      - 108.2
      -
      - at least 63
-     - dzpump
+     - dzpump, both sides in one deck then
    * - Vtune step at pump enable (mV)
      - 0.704
      -
@@ -327,7 +403,7 @@ The block benches were also run at the crossings of the specification's ranges, 
      - pump_enable
    * - standby leakage into vtune (nA)
      -
-     - 0.307 (tt: 0.146)
+     - 0.302 (tt: 0.145)
      - 1.82, not met
      - at most 1
      - leakage
@@ -338,17 +414,175 @@ The block benches were also run at the crossings of the specification's ranges, 
      - at most 1.0
      - model
 
-The reference spur is read by the spur bench from a closed sub-sampling loop of vcocore, the drawn sampler (extracted), refbuf, loopfilter, bias and the cml_div2 load, started near lock at each corner. The larger sideband at fref is taken from the tank's zero crossings over two reference cycles after the first, at a 0.5 ps step (a 0.25 ps run at tt moved it by 0.02 dB). On the extracted sampler at tt it reads -57.0 dBc. A development run of the same bench on the schematic sampler, before it was drawn and before its track-clock inverter was widened, read -70.9 dBc. On an earlier extraction of the same floorplan, a fit of each half-cycle of the phase put the difference in the tank's load between the track and hold phases (1.1 MHz of VCO frequency, -61 dBc) and in unequal kicks at the two clock edges (-63.5 dBc). The Vtune ripple at fref is 0.48 mV at tt, which through the measured Kvco alone gives -77.5 dBc. The jitter is not estimated yet, and stands on the pending list with every other open item.
+The reference spur is read by the spur bench from a closed sub-sampling loop of vcocore, the drawn sampler (extracted), refbuf, loopfilter, bias and the cml_div2 load, started near lock at each corner. The larger sideband at fref is taken from the tank's zero crossings over two reference cycles after the first, at a 0.5 ps step (a 0.25 ps run at tt moved it by 0.02 dB). A development run of the same bench on the schematic sampler, before it was drawn and before its track-clock inverter was widened, read -70.9 dBc. On an earlier extraction of the same floorplan, a fit of each half-cycle of the phase put the difference in the tank's load between the track and hold phases (1.1 MHz of VCO frequency, -61 dBc) and in unequal kicks at the two clock edges (-63.5 dBc). The Vtune ripple at fref is 0.48 mV at tt, which through the measured Kvco alone gives -77.5 dBc.
+
+4.1 Power
+---------
+
+The power of each block at tt is given below, read from the block's own supply sources in the bench named. The vco, quadrature, tspc_div6 and power benches give their blocks' figures in the clean-clone sign-off run of commit c2ca55a, and the logic's estimate comes from the flow bench of the same run. The analog blocks add up to 71.85 mW, against 71.77 mW that the loop bench's ten-cycle run of the whole analog top level on transistors draws over its ten counted reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply
+     - Power (mW)
+     - Plan (mW)
+     - Bench
+   * - vcocore
+     - 2.5 V
+     - 11.79
+     - 15
+     - vco
+   * - cml_div2 #1 (I/Q)
+     - 2.5 V
+     - 9.61
+     - 20
+     - quadrature
+   * - cml_div2 #2 (feedback)
+     - 2.5 V
+     - 9.47
+     - 10
+     - quadrature
+   * - cml_div2, Q dummy
+     - 2.5 V
+     - 9.47
+     -
+     - quadrature
+   * - cml_driver I and Q
+     - 2.5 V
+     - 13.77 each, 27.54 in all
+     - 25
+     - quadrature
+   * - bias
+     - 2.5 V and 1.2 V
+     - 1.866 and 0.183
+     -
+     - power
+   * - refbuf
+     - 1.2 V
+     - 0.262
+     -
+     - power
+   * - sspd (extracted)
+     - 1.2 V
+     - 0.173
+     -
+     - power
+   * - refbuf, sspd and bias together
+     -
+     - 2.48
+     - 3
+     - power
+   * - cml2cmos
+     - 1.2 V
+     - 0.931
+     -
+     - tspc_div6
+   * - tspc_div6, tspc_div4 (two)
+     - 1.2 V
+     - 0.172, 0.022 each
+     -
+     - tspc_div6
+   * - pfd, dzpump (disabled), vtmon, loopfilter
+     - 1.2 V
+     - 0.096, 0.199, 0.043, below 0.001
+     -
+     - power
+   * - cml2cmos, dividers, pfd, dzpump and vtmon together
+     - 1.2 V
+     - 1.49
+     - 3.5
+     - tspc_div6, power
+   * - analog blocks on 2.5 V
+     -
+     - 69.75
+     -
+     -
+   * - analog blocks on 1.2 V
+     -
+     - 2.10
+     -
+     -
+   * - control logic (estimate)
+     - 1.2 V
+     - 3.07 (fast), 2.02 (slow)
+     - 0.5
+     - flow
+
+The CML drivers draw 2.5 mW over their line of the plan, and the Q dummy divider, which balances the load on the Q outputs of the first divider, has no line of its own. The whole still stays at 75 mW with the logic, against the 120 mW of the power row. The disabled dzpump keeps its reference branch and its dummy followers on, because its enable gates only the pump's foot switches. The logic's figure is the flow's power analysis with OpenSTA's default activity of 0.1 transitions per clock period at each input, not an activity from a logic run, and it lies well over the plan's estimate of 0.5 mW. It stands on the pending list.
+
+4.2 Phase noise and jitter
+--------------------------
+
+The integrated jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench makes it at each corner, at the band and Vtune where the RTL settles the loop at 400 MHz (model/README.md, section 4, gives the method).
+
+The VCO's impulse sensitivity function comes from one transient of the oscillator with its sampler, first divider and wire loads, kicked 20 times by 5 fC two cycles apart, and each kick's lasting phase shift is read from the zero crossings. The noise currents into the tank come from .noise at six points of the cycle, with the tank held at its instantaneous voltages. White noise at the carrier enters through the effective ISF, and flicker at 100 kHz through its mean value. The sampler's held kT/C and the pump's output noise come from .noise of the sspd, refbuf's noise over its edge slew gives white edge jitter that the loop multiplies like the reference, and R1 adds 4kT/R1. Each source is shaped by the fitted linear loop at the corner, taken at 9.6 GHz and referred to the 4.8 GHz outputs, and integrated from 10 kHz to 40 MHz. The reference source, the dividers and the drivers are left out.
+
+The table gives the estimate by source, from the model bench runs of the clean-clone sign-off run of commit c2ca55a (extracted sampler, other blocks as schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - slow 105 C
+     - fast -40 C
+     - Limit
+   * - integrated jitter at 4.8 GHz, 10 kHz to 40 MHz (ps rms)
+     - 0.0886
+     - 0.1137
+     - 0.0859
+     - at most 1.5 (stretch 1.2)
+   * - of it VCO (ps)
+     - 0.0685
+     - 0.0855
+     - 0.0686
+     -
+   * - of it sampler and pump (ps)
+     - 0.0537
+     - 0.0719
+     - 0.0497
+     -
+   * - of it reference buffer (ps)
+     - 0.0035
+     - 0.0044
+     - 0.0029
+     -
+   * - of it R1 (ps)
+     - 0.0161
+     - 0.0210
+     - 0.0139
+     -
+   * - ISF, rms and mean
+     - 0.707, +0.008
+     - 0.709, +0.019
+     - 0.706, -0.026
+     -
+   * - free-running VCO at 1 MHz from 9.6 GHz (dBc/Hz)
+     - -106.6
+     - -105.6
+     - -106.8
+     -
+   * - held kT/C (mV rms), reference edge jitter (fs rms)
+     - 0.663, 14.0
+     - 0.734, 19.3
+     - 0.590, 11.7
+     -
+
+The runs at 105 C of tt and fast give 0.0873 and 0.0968 ps. Slow is the worst corner because its K_pd is the lowest and with it the bandwidth, so more of the VCO's noise is left unsuppressed. The VCO and the sampler's pump share the noise around the 8 to 10 MHz bandwidth, and the pump's flicker sets the floor below 100 kHz. The mean of the ISF is uncertain to about 0.05, and enters only the flicker part of the VCO, which the loop suppresses. The estimate lies inside the plan's budget of 0.2 ps, whose dividers and drivers (0.06 ps) it does not hold. The figure below shows the phase noise by source at the slow corner (doc/plots/plot_phase_noise.py on the phase_noise.json of that sign-off run's model bench at slow).
+
+.. image:: plots/phase_noise.png
 
 5. Lock and relock behaviour
 ============================
 
 The loop bench runs two shorter runs at each corner in place of the whole transistor loop, which took 45 CPU minutes at tt. Both start from a band search and a Vtune found by secant steps on the oscillator with its real loads, and from an operating point solved with Vtune and the filter's zero node held by .ic and the dividers in reset, without uic.
 
-* The settling run keeps every block on transistors except the oscillator and the dividers, which are behavioural models fitted to the bench's own short transistor runs at that corner. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift, the cycle count and the power.
-* The ten-cycle run holds every block on transistors and starts in lock with a 30 ps timing error. It counts the VCO cycles over ten reference cycles and the share of the error that the loop has removed.
+* The settling run keeps every block on transistors except the oscillator and the dividers, which are behavioural models fitted to the bench's own short transistor runs at that corner. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift and the cycle count.
+* The ten-cycle run holds every block on transistors and starts in lock with a 30 ps timing error. It counts the VCO cycles over ten reference cycles and the share of the error that the loop has removed, and gives the power of both supplies over those cycles.
 
-The loop model is fitted to the same corner and run from the same phase step, and its timing error is compared with both runs (model_error_pct). At tt the bench picked band 6 with Vtune at 0.387 V in lock, its settling run took 1088 CPU seconds, and the whole bench 2030. At slow it picked band 2 at 0.397 V and took 1920 CPU seconds in all, and at fast band 11 at 0.382 V and 2977 CPU seconds, 1904 of them in a settling run of 328 ns. These figures come from `signoff sim signoff/pinsampler.toml loop --corner CORNER` runs of commit a28cad8, with the extracted sampler.
+The loop model is fitted to the same corner and run from the same phase step, and its timing error is compared with both runs (model_error_pct). At tt the bench picked band 6 with Vtune at 0.387 V in lock, its settling run took 1111 CPU seconds, and the whole bench 1999. At slow it picked band 2 at 0.397 V and took 1889 CPU seconds in all, and at fast band 11 at 0.382 V and 2965 CPU seconds, 1919 of them in a settling run of 328 ns. These figures come from the clean-clone sign-off run of commit c2ca55a, with the extracted sampler.
 
 The figure below shows the lock transient of the tt settling run and the ten-cycle run of that loop bench run (doc/plots/plot_lock.py on their traces).
 
@@ -357,6 +591,11 @@ The figure below shows the lock transient of the tt settling run and the ten-cyc
 The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematic sampler before it was drawn, with the loop bench as it was before its top-level decks stepped gmin, which gives the same operating point at tt within 1e-16 V) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %. The run took 2721 CPU seconds. The whole loop has not been run with the drawn sampler, and the whole runs at slow and fast (`make loop-corners`) were started on the schematic sampler but had not finished, so the whole loop is measured at tt on the schematic sampler only.
 
 Cold lock, relock, bandwidth and phase margin come from the loop model of section 7 driven by the RTL of section 6. Cold lock is taken from the release of rst_n, with the band at mid-code and Vtune preset, until the timing error stays within 5 ps, at 392, 404 and 408 MHz and in the relock case at 400 MHz. Relock follows 100 us of standby at 105 C, with Vtune drooping by the fitted leakage.
+
+The figure below shows the relock case of the model bench at tt and 105 C in the clean-clone sign-off run of commit c2ca55a (doc/plots/plot_relock.py on its relock.csv and relock.json). After release the band search holds Vtune at the preset level while it counts, the helper then pulls the VCO to 24 fref, and the detector takes over at handover and settles the timing within 5 ps 13.13 us after release. Standby then holds the band and lets Vtune droop for 100 us while the VCO runs free, so the sampler finds it at an arbitrary phase on wake, 45 ps from its lock point here. The loop pulls the phase back with a dip of Vtune and is within 5 ps 0.273 us after wake.
+
+.. image:: plots/relock.png
+
 
 6. Control logic
 ================
@@ -502,6 +741,47 @@ The register map is given below. Unused addresses and bits read 0.
 
 With override set the search is skipped and manual_band is used, and a vtmon trip goes straight to FAIL.
 
+6.5 Implementation
+------------------
+
+The logic is synthesised and laid out by the kit's stock OpenROAD flow (flow/run.sh with flow/config.mk) on the IHP SG13G2 standard cells. It is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run, with a 5 % early and late derate, clk_ref4 at 100 MHz and clk_fb4 at its fastest, 102 MHz. The register bus is constrained against pclk, the buffered clk_ref4 brought out of the block, with 30 % of the period for the controller on each side and no hold margin of its own. The two clock domains are asynchronous, and the inputs from the analog blocks are levels caught by two-flop synchronisers, bounded at 5 ns and left without hold checks. The table gives the routed block's figures from the flow bench of the clean-clone sign-off run of commit c2ca55a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - DRC violations after routing
+     - 0
+     - 0
+   * - slew, capacitance and fanout violations
+     - 0
+     - 0
+   * - setup and hold slack at slow (ns)
+     - 3.614, 0.142
+     - at least 0
+   * - setup and hold slack at fast (ns)
+     - 4.325, 0.101
+     - at least 0
+   * - standard cells (without fill)
+     - 1481
+     -
+   * - cell area, block area (um2)
+     - 24618, 59543 (244 um square)
+     -
+   * - power at 100 MHz, default activity (mW)
+     - 3.07 at fast, 2.02 at slow
+     -
+   * - flow run time (CPU s, wall s on two threads)
+     - 574, 411
+     -
+
+The flow puts a buffer cell on pclk, and the flow bench fails if pclk is driven by anything else. The power is OpenSTA's estimate with 0.1 transitions per clock period at each input. The figure below shows the routed block (`make flow-plot`, layout/plot.py on the flow's 6_final.gds).
+
+.. image:: plots/logic_layout.png
+   :width: 40%
+
 7. Loop model
 =============
 
@@ -516,7 +796,7 @@ The VCO phase φ is counted in cycles. The reference edge t_k samples it, and th
 
 where G is the held gain, v_os the held offset and a(b, Vt) the tank amplitude in band b at Vtune Vt relative to the amplitude at which G was fitted. With the reference stopped, the hold capacitors keep the last sample.
 
-The pump's static current I_s(v) is a fitted cubic in the held voltage. The pump sees v_h for the hold part D of the period and a shorted input for the rest, and its output passes two real poles τ_1 and τ_2 into vtune. Over a steady period the mean current is Ī(φ) = D · I_s(G a sin(2π φ) + v_os) + (1 − D) · I_s(0). The stable lock points are the phases where Ī(φ) falls through zero as φ rises, and the detector gain is K_pd = |dĪ/dφ| / 2π. A pump offset larger than the swing of Ī leaves no lock point.
+The pump's static current I_s(v) is a fitted cubic in the held voltage. The pump sees v_h for the hold part D of the period and a shorted input for the rest, and its output passes two real poles τ_1 and τ_2 into vtune. Over a steady period the mean current is Ī(φ) = D · I_s(G a sin(2π φ) + v_os) + (1 − D) · I_s(0). The stable lock points are the phases where Ī(φ) falls through zero as φ rises, and the detector gain is K_pd = \|dĪ/dφ\| / 2π. A pump offset larger than the swing of Ī leaves no lock point.
 
 The filter has R1 from vtune to the zero node, C1 on the zero node and C2 on vtune:
 
@@ -538,7 +818,7 @@ with Z(s) the filter's impedance, H_p(s) the two pump poles and the exponential 
 7.2 Fitted values
 -----------------
 
-Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs of commit a28cad8 (`signoff sim signoff/pinsampler.toml model --corner CORNER`), with the extracted sampler and the other blocks as schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage, and K_pd is the held gain times the pump slope times the hold fraction.
+Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs in the clean-clone sign-off run of commit c2ca55a, with the extracted sampler and the other blocks as schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage, and K_pd is the held gain times the pump slope times the hold fraction.
 
 .. list-table::
    :header-rows: 1
@@ -562,23 +842,23 @@ Each corner is fitted from its own block runs, which the model bench runs itself
      - 133.7
      - 161.1
    * - pump slope (uS)
-     - 110.8
-     - 107.0
-     - 109.8
-     - 131.5
-     - 108.4
+     - 110.7
+     - 107.3
+     - 109.7
+     - 131.6
+     - 108.3
    * - pump poles (ns)
      - 0.29, 4.29
      - 0.34, 6.01
-     - 0.18, 3.78
+     - 0.18, 3.77
      - 0.27, 4.43
      - 0.42, 3.94
    * - K_pd (uA/rad)
      - 7.07
-     - 5.20
-     - 6.92
+     - 5.21
+     - 6.91
      - 8.79
-     - 8.73
+     - 8.72
    * - R1 (kohm), C1 (pF)
      - 4.00, 35.1
      - 4.45, 38.6
@@ -610,7 +890,7 @@ Each corner is fitted from its own block runs, which the model bench runs itself
      - 0.607
      - 0.635
 
-The loop figures of those runs are given below.
+The loop figures and the jitter estimate of those runs are given below.
 
 .. list-table::
    :header-rows: 1
@@ -620,53 +900,75 @@ The loop figures of those runs are given below.
      - relock_us
      - bandwidth (MHz)
      - phase margin (deg)
-     - CPU (s)
+     - jitter_ps
+     - CPU (s), of it noise
    * - tt 27 C
-     - 13.60
+     - 13.61
      - 0.315
-     - 8.47 to 10.79
+     - 8.46 to 10.78
      - 58.6
-     - 306
+     - 0.0886
+     - 311, 41
    * - slow 105 C
      - 13.76
      - 0.360
-     - 7.89 to 9.58
-     - 57.3
-     - 324
+     - 7.92 to 9.61
+     - 57.2
+     - 0.1137
+     - 349, 66
    * - fast -40 C
-     - 14.12
+     - 14.13
      - 0.343
-     - 7.40 to 9.21
+     - 7.38 to 9.20
      - 59.1
-     - 322
+     - 0.0859
+     - 303, 47
    * - tt 105 C
      - 13.49
      - 0.273
-     - 10.99 to 14.00
+     - 10.99 to 14.01
      - 55.5
-     - 311
+     - 0.0873
+     - 319, 60
    * - fast 105 C
      - 12.93
      - 0.287
      - 9.90 to 12.67
      - 56.1
-     - 283
+     - 0.0968
+     - 315, 61
 
 The bandwidth rows are judged at each corner's own temperature. Note that tt and fast at 105 C reach 14.0 and 12.7 MHz, over the 12 MHz of the bandwidth row, because their tank amplitude and with it K_pd are the largest of all runs. These are not corners of the sign-off, and they stand on the pending list. The drawn sampler's wider track-clock inverter raised the pump slope from 88 to 111 uS at tt, more than its wiring cut the held gain (149 to 128 mV), so every bandwidth rose against the schematic sampler's.
 
-The model holds no noise, so it gives no jitter yet. The loop follows a moving reference up to about K_pd Kvco / (C1 + C2), 35 MHz/us at the VCO at tt, and slips cycles above it.
+The model's jitter estimate is described in section 4.2. The loop follows a moving reference up to about K_pd Kvco / (C1 + C2), 35 MHz/us at the VCO at tt, and slips cycles above it.
 
 8. Area and layout
 ==================
 
-The sampler and pump (sspd) is the one drawn block. It is placed by layout/sspd.py from the kit's own PCells, checked with the kit's KLayout DRC deck and by LVS against its schematic, and extracted by Magic with capacitance only. Every bench that holds the sspd simulates that extraction. The other blocks are schematic netlists with estimated wire loads.
+Two parts are laid out. The sampler and pump (sspd) is drawn by layout/sspd.py from the kit's own PCells, checked with the kit's KLayout DRC deck and by LVS against its schematic, and extracted by Magic with capacitance only, and every bench that holds the sspd simulates that extraction. The control logic is placed and routed by the OpenROAD flow (section 6.5). The other analog blocks are schematic netlists with estimated wire loads, and are not drawn. The table gives the area of each laid-out part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Area (um2)
+     - Source
+   * - sspd
+     - 31.42 um by 118.7 um
+     - 3730
+     - drawn, DRC and LVS clean (signoff/sspd.toml)
+   * - control logic
+     - 244 um by 244 um block, 1481 cells
+     - 59543 (24618 of cells)
+     - routed by the OpenROAD flow, no DRC violation
 
 .. image:: plots/sspd_layout.png
    :width: 30%
 
-The cell measures 31.42 um by 118.7 um (3730 um2) and holds 407 fF of wiring capacitance in all. The tank inputs vcop and vcon come down from the top edge on TopMetal1 onto the coupling capacitors. Below them the two samplers lie mirror-symmetric about the vertical axis, each hold capacitor beside its switch and the dummy's capacitor beside the hold capacitor. The switch clocks ckt and ckc run down the axis on Metal4 between grounded Metal4 trunks, and a grounded Metal3 track parts the hold nodes from the other tracks. The bias resistors and the clock and enable inverters follow, then the pump (tails, cascodes, mirrors, output switches and the dummy follower) with the vcm and dummy-node capacitors over it. vtune, ibias, vdd and vss leave at the bottom edge on Metal4, and ck_ref and en enter from the left edge on Metal3.
+The sspd holds 409 fF of wiring capacitance in all. The tank inputs vcop and vcon come down from the top edge on TopMetal1 onto the coupling capacitors. Below them the two samplers lie mirror-symmetric about the vertical axis, each hold capacitor beside its switch and the dummy's capacitor beside the hold capacitor. The switch clocks ckt and ckc run down the axis on Metal4 between grounded Metal4 trunks, and a grounded Metal3 track parts the hold nodes from the other tracks. The bias resistors and the clock and enable inverters follow, then the pump (tails, cascodes, mirrors, output switches and the dummy follower) with the vcm and dummy-node capacitors over it. The enable nets run down the right side of the cell, clear of the pump's mirror nodes, with grounded trunks beside those nodes (Design notes section 9.15). vtune, ibias, vdd and vss leave at the bottom edge on Metal4, and ck_ref and en enter from the left edge on Metal3.
 
-The table gives the wiring capacitance of the sampler's own nodes, from the extraction of commit a28cad8 (`signoff extract signoff/sspd.toml sspd`).
+The table gives the wiring capacitance of the sampler's own nodes, from the extraction of the clean-clone sign-off run of commit c2ca55a.
 
 .. list-table::
    :header-rows: 1
@@ -686,13 +988,17 @@ The table gives the wiring capacitance of the sampler's own nodes, from the extr
    * - dp, dn (dummy hold)
      - 2.93, 2.93
      - vdum (dummy node)
-     - 25.0
+     - 23.7
    * - gp, gn (pump input)
      - 7.00, 6.97
      - vtune
-     - 9.06
+     - 9.05
+   * - db (mirror input)
+     - 28.9
+     - pg (mirror gate)
+     - 25.8
 
-The sampler's own sign-off, `signoff run signoff/sspd.toml`, requires zero DRC errors, an LVS match and its rows from the kick bench, and plants a hold capacitor's top plate on the wrong net, which LVS must catch. The area of the other blocks is not drawn yet.
+The sampler's own sign-off, `signoff run signoff/sspd.toml`, requires zero DRC errors, an LVS match and its rows from the kick bench, and plants a hold capacitor's top plate on the wrong net, which LVS must catch.
 
 9. Verification
 ===============
@@ -710,10 +1016,10 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - deck
      - 16 bands and a Vtune sweep with the bias block, the switching sspd, both dividers, the drivers with their trees and the Q dummy on the tank
      - vco_low_end, vco_high_end, band_overlap, vco_breakdown, vco_gate_stress, coil_q and the three cold rows
-   * - dzpump
+   * - dzpump_up, dzpump_dn
      - deck
-     - pfd and dzpump on the bias block, fed by refbuf and the tspc_div6 feedback, with the sampler on ck_ref; dead zone by bisection on both signs, switch kick
-     - deadzone, helper_kick
+     - pfd and dzpump on the bias block, fed by refbuf and the tspc_div6 feedback, with the sampler on ck_ref; dead zone by bisection on one side each (one body, benches/dzpump.inc), switch kick
+     - deadzone_up, deadzone_dn, helper_kick_up, helper_kick_dn
    * - tspc_div6
      - deck
      - bias, cml_div2 and cml2cmos ahead of tspc_div6, started from each of its 8 states, loaded by the pfd, tspc_div4 and standard-cell inputs
@@ -730,18 +1036,26 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - deck
      - standby operating point with every block's vtune pin on its own source, at 0.2, 0.6 and 1.0 V
      - vtune_leakage, vtune_leakage_hot
+   * - power
+     - deck
+     - bias, refbuf, sspd, loopfilter, vtmon, pfd and dzpump in lock, each on its own supply sources
+     - power_reference_sampler_bias
    * - loop
      - command
      - the settling run and the ten-cycle run of section 5, and the model against both
      - lock_typical, lock_corners, lock_count, lock_drift, ten_cycle_count, ten_cycle_correction, model_agreement, power
    * - model
      - command
-     - the fit of section 7 at the corner, the RTL on the model from reset, and the linear loop
-     - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin
+     - the fit of section 7 at the corner, the RTL on the model from reset, the linear loop, and the noise estimate of section 4.2
+     - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin, jitter, jitter_stretch
    * - spur
      - command
      - vcocore with the coil, the switching sspd and its dummy, refbuf through 50 ohm, loopfilter, bias and the cml_div2 load, as a closed sub-sampling loop started near lock; sidebands at fref from the tank's zero crossings, and Vtune ripple through the measured Kvco
      - reference_spur
+   * - flow
+     - command
+     - the OpenROAD flow of section 6.5 on rtl/, read from the flow's own reports
+     - flow_violations, flow_electrical, setup_slow, hold_slow, setup_fast, hold_fast
    * - logic
      - command
      - 16 cocotb cases of the RTL on Icarus around the nominal model, and a reset test
@@ -763,7 +1077,7 @@ The planted faults are patches that the sign-off applies to a copy of the tree. 
      - Row it must fail
    * - no_deadzone_delay
      - the dead-zone gates tied to the undelayed pfd pulses
-     - deadzone
+     - deadzone_up
    * - band_search
      - the band search's comparison inverted
      - logic_bench
@@ -777,6 +1091,8 @@ The planted faults are patches that the sign-off applies to a copy of the tree. 
      - 40 fF switched onto one tank side by ck_ref in the track phase of the spur bench
      - reference_spur
 
-The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the spur measure (a phase-modulated tone of index 0.01 rad, which must read -46.02 dBc, amplitude and phase modulation with either sideband the larger, Vtune ripple through a known Kvco, and missing, short, NaN or garbled input, which must fail), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input) and the logic harness.
+The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the spur measure (a phase-modulated tone of index 0.01 rad, which must read -46.02 dBc, amplitude and phase modulation with either sideband the larger, Vtune ripple through a known Kvco, and missing, short, NaN or garbled input, which must fail), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input), the noise estimate (a white phase-noise floor with a known integral, a 1/f^2 slope, the ISF of a sinusoidal tank with its amplitude recovery, the closed-loop shaping of a known loop, and missing or garbled ngspice output, which must fail), the flow bench's report reading (known slacks at each corner for setup and hold, a known DRC count, and missing, empty or garbled reports, which must fail) and the logic harness.
 
-Every open row and every part not built yet stands in signoff/pending with its reason.
+Every open row and every part not built yet stands in signoff/pending with its reason. Two rows of the project's own stay unmet after three recorded attempts each (signoff/attempts/) and are marked out of reach with their best figures: the thin-oxide stress of the TSPC dividers (tspc_lv_max, 1.453 V at tt) and the sampler's tank kick (tank_kick, 0.551 fC at slow). Every row of the locked specification is met.
+
+The clean-clone run of commit c2ca55a (`.ci/run` with an empty HOME) took 3783 s on 8 cores, over the 60 minutes aimed at, because the loop bench at fast alone takes 50.6 minutes of the spec phase and the faults add 11.4 minutes after it. Its pinsampler sign-off failed on the three cold VCO rows, whose deck found no operating point at slow and -40 C with the redrawn enable wiring (Design notes section 9.14). The start level on vcm and the 1 nS node shunt that mend them are in the vco deck of this datasheet, and the VCO figures of section 4 at tt, slow and slow at -40 C come from `signoff sim` runs of that deck.

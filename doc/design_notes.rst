@@ -221,7 +221,7 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
    A first load measurement ran .ac with the clock held high. At fast the operating point fell back to the transient one at time zero, which had the switch off, and the bench read the hold state (0.000006%). The load is read instead from the quadrature part of the pin current over six VCO periods late in each phase. In ngspice control code sgn() returned an empty vector, so the deck uses explicit tests.
 
 9.14 Oscillator deck without an operating point at slow and -40 C
-   With the extracted sampler in the vco bench (pump disabled, switches running), 18 of the 37 points at slow and -40 C failed gmin, source and transient stepping, every one at a Vtune of 0.725 V or above. The sampler's dummy node vdum is held only by its follower, which has no solution of its own near the top of the Vtune range at that corner. A .nodeset of vdum at Vtune lets every point converge, and removing the extraction's 1e15 ohm ties of the floating rppd bodies did not.
+   With the extracted sampler in the vco bench (pump disabled, switches running), 18 of the 37 points at slow and -40 C failed gmin, source and transient stepping, every one at a Vtune of 0.725 V or above. The sampler's dummy node vdum is held only by its follower, which has no solution of its own near the top of the Vtune range at that corner. A .nodeset of vdum at Vtune lets every point converge, and removing the extraction's 1e15 ohm ties of the floating rppd bodies did not. With the enable wiring redrawn (note 9.15) every one of the 37 points failed again at that corner with the tank kick held, while the plain operating point without the kick converged with the vcm divider at vdd/4 (0.285 V). A second start level on vcm at vdd/4 brought 20 points back, and the other 17 failed in the first iteration, where the self-heated npn of the bias core took NaN on their thermal nodes. A 1 nS shunt on every node in place of 10 pS, as the power bench uses, lets every point converge.
 
 9.15 Vtune step at pump enable with the drawn sampler
    With the extracted sampler the pump enable moved Vtune by 5.83, 4.76 and 7.15 mV at tt, slow and fast against 5 mV, where the schematic sampler gave 0.89 mV. The Metal4 trunk of enx ran 0.6 um beside the mirror input db (9.5 fF) and the node n1 (3.8 fF), and the trunk of enxb beside the mirror gate pg (3.5 fF). At enable db jumped by 34 mV and pg dipped by 11 mV, and the pump pushed about 1.7 uA into vtune until the mirror settled. The enable nets now run down the right side of the cell (enxb, enx and enb at x = 11.7, 12.6 and 13.5 um), where they cross no pump track, and grounded trunks take their old places beside db and pg, so those nodes keep their capacitance. The couplings from the enable nets to the pump fell from 20.6 to 2.9 fF, and the step fell to 1.88, 2.88 and 2.58 mV (signoff sim of the pump_enable bench at each corner on the changed extraction).
@@ -273,6 +273,9 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
 
 13.1 Fault run of the helper bench
    The dead-zone bench bisected both sides in one deck, 14 transients and 9 minutes a corner, and its fault reran it at every corner in two rounds, 18 minutes of the sign-off. Each side is now its own deck (dzpump_up, dzpump_dn), so the sign-off runs them side by side, and the fault, which removes the up side's window, reruns the up side alone. The figures of each side are those of the two-sided deck (127.366 ps and 3.054 fC up, 224.21 ps and 0.282 fC dn at tt, signoff sim of each).
+
+13.2 Sign-off time over an hour
+   The clean-clone run of commit c2ca55a took 63 minutes against the 60 aimed at. The loop bench at fast is the longest bench of the sign-off (2965 CPU s), because its settling run takes 1919 CPU s there against 1111 at tt, with the sharper edges of the fitted dividers at fast. The planted faults follow the whole spec phase and add 11.4 minutes, two rounds of benches of about 300 s. It stands on the pending list.
 
 14. Noise estimate
 ==================

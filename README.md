@@ -21,44 +21,53 @@ pinsampler is a 9.6 GHz sub-sampling PLL with a CML I/Q phase generator, built a
 
 ## Results
 
-The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction: vco, dzpump, quadrature, pump_enable, leakage, loop, model, spur and the sampler's own kick bench. The other blocks are schematic netlists with estimated wire loads. Each figure below names its bench, and comes from runs of commit a28cad8, whose circuits, benches and model are those of this commit: the vco, loop, model and sspd_kick figures from `signoff sim CONFIG BENCH --corner C`, the others from the clean-clone sign-off run of that commit (`.ci/run`). The tspc_div6 and logic benches hold no sampler, and their figures come from the clean-clone sign-off run of commit 2772980. Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers in the settling run only), lock-time, bandwidth and margin figures from the loop model fitted at that corner and driven by the RTL. The limits are the specification's, or the project's own where the plan sets them.
+Every figure below comes from the clean-clone sign-off run of commit c2ca55a (`.ci/run`), whose circuits, benches and model are those of this commit, except the vco rows at tt and slow, which come from `signoff sim signoff/pinsampler.toml vco --corner C` runs of this commit's vco deck (its start levels and node shunt converge every point at slow and -40 C, where that sign-off run's deck failed); their fast column is the sign-off run's own, whose deck converged there. The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers in the settling run only). Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
 
-| Figure | tt | slow | fast | Limit | Bench, run |
-|---|---|---|---|---|---|
-| Lowest VCO frequency (GHz) | 8.850 | 8.470 | 9.274 | at most 9.40 | vco |
-| Highest VCO frequency (GHz) | 10.379 | 9.973 | 10.817 | at least 9.80 | vco |
-| Least band overlap (% of a step) | 74.1 | 52.9 | 89.8 | at least 30 | vco |
-| Kvco over Vtune 0.35 to 0.85 V (MHz/V) | 197 to 206 | 195 to 216 | 195 to 207 | | vco |
-| Coil Q at 9.6 GHz | 11.08 | 10.38 | 11.46 | 10 to 12 | vco |
-| Helper dead zone (ps) | 127.4 | 173.9 | 109.2 | at least 63 | dzpump |
-| Divide-by-6 start, worst of 8 states (cycles) | 1 | 1 | 1 | at most 3 | tspc_div6 |
-| Divider thin-oxide stress (V) | 1.453 | 1.339 | 1.425 | at most 1.32, not met | tspc_div6 |
-| Quadrature error, no mismatch (deg) | 0.022 | 0.081 | 0.037 | at most 2 | quadrature |
-| Quadrature error, worst of 20 mismatch samples (deg) | 1.416 | | | at most 2 | quadrature |
-| Vtune step at pump enable (mV) | 5.83 | 4.76 | 7.15 | at most 5, not met at tt and fast | pump_enable |
-| Standby leakage into vtune (nA) | 0.028 | 0.097 | 0.055 | at most 1 | leakage |
-| Reference spur, larger sideband (dBc) | -56.99 | -54.45 | -58.94 | at most -42 | spur |
-| Charge kicked into the tank per clock edge (fC) | 0.349 | 0.564 | 0.243 | at most 0.5, not met | sspd_kick |
-| Tank load change between track and hold (%) | 1.99 | 1.33 | 2.34 | at most 10 | sspd_kick |
-| Settled timing error, last 20 reference cycles (ps) | 1.952 | 2.424 | 1.749 | at most 5 | loop, settling run |
-| Timing drift in lock (ps per reference cycle) | 0.0499 | 0.0487 | 0.0660 | at most 0.1 | loop, settling run |
-| VCO cycles per reference cycle | 24.00047 | 24.00047 | 24.00067 | 23.99 to 24.01 | loop, settling run |
-| Error removed in ten reference cycles (%) | 23.5 | 19.3 | 24.6 | at least 10 | loop, ten-cycle run |
-| Model against the transistor runs (%) | 5.9 | 10.4 | 7.1 | at most 20 | loop |
-| Power, both supplies with output drive (mW) | 71.77 | 62.06 | 82.33 | at most 120 | loop, settling run |
-| Cold lock (us) | 13.60 | 13.76 | 14.12 | at most 20 | model |
-| Relock after 100 us of standby at 105 C (us) | 0.273 | 0.360 | 0.287 | at most 1.0 | model |
-| Closed-loop bandwidth over 392 to 408 MHz (MHz) | 8.47 to 10.79 | 7.89 to 9.58 | 7.40 to 9.21 | 5 to 12 | model |
-| Phase margin, worst over 392 to 408 MHz (deg) | 58.6 | 57.3 | 59.1 | at least 55 | model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic |
+| Figure | tt | slow | fast | Limit | Bench | Source |
+|---|---|---|---|---|---|---|
+| Lowest VCO frequency (GHz) | 8.850 | 8.470 | 9.274 | at most 9.40 | vco | extracted |
+| Highest VCO frequency (GHz) | 10.379 | 9.974 | 10.817 | at least 9.80 | vco | extracted |
+| Least band overlap (% of a step) | 74.1 | 52.8 | 89.9 | at least 30 | vco | extracted |
+| Kvco over Vtune 0.35 to 0.85 V (MHz/V) | 197 to 206 | 195 to 216 | 195 to 207 | | vco | extracted |
+| Coil Q at 9.6 GHz | 11.09 | 10.38 | 11.46 | 10 to 12 | vco | extracted |
+| Helper dead zone, up and dn (ps) | 127.4, 224.2 | 173.9, 310.5 | 109.2, 164.3 | at least 63 | dzpump_up, dzpump_dn | extracted |
+| Divide-by-6 start, worst of 8 states (cycles) | 1 | 1 | 1 | at most 3 | tspc_div6 | schematic |
+| Divider thin-oxide stress (V) | 1.453 | 1.339 | 1.425 | at most 1.32, not met | tspc_div6 | schematic |
+| Quadrature error, no mismatch (deg) | 0.022 | 0.081 | 0.037 | at most 2 | quadrature | extracted |
+| Quadrature error, worst of 20 mismatch samples (deg) | 1.416 | | | at most 2 | quadrature | extracted |
+| Vtune step at pump enable (mV) | 1.88 | 2.88 | 2.58 | at most 5 | pump_enable | extracted |
+| Standby leakage into vtune (nA) | 0.028 | 0.097 | 0.055 | at most 1 | leakage | extracted |
+| Reference spur, larger sideband (dBc) | -56.99 | -54.45 | -58.94 | at most -42 | spur | extracted |
+| Charge kicked into the tank per clock edge (fC) | 0.359 | 0.551 | 0.252 | at most 0.5, not met | sspd_kick | extracted |
+| Tank load change between track and hold (%) | 1.98 | 1.34 | 2.33 | at most 10 | sspd_kick | extracted |
+| Settled timing error, last 20 reference cycles (ps) | 1.859 | 2.407 | 1.754 | at most 5 | loop, settling run | extracted |
+| Timing drift in lock (ps per reference cycle) | 0.0511 | 0.0480 | 0.0635 | at most 0.1 | loop, settling run | extracted |
+| VCO cycles per reference cycle | 24.00048 | 24.00046 | 24.00066 | 23.99 to 24.01 | loop, settling run | extracted |
+| Error removed in ten reference cycles (%) | 26.8 | 23.1 | 28.3 | at least 10 | loop, ten-cycle run | extracted |
+| Model against the transistor runs (%) | 6.4 | 11.0 | 7.3 | at most 20 | loop | extracted and model |
+| Power, both supplies with output drive (mW) | 71.77 | 62.06 | 82.33 | at most 120 | loop, ten-cycle run | extracted |
+| Cold lock (us) | 13.61 | 13.76 | 14.13 | at most 20 | model | model |
+| Relock after 100 us of standby at 105 C (us) | 0.273 | 0.360 | 0.287 | at most 1.0 | model | model |
+| Closed-loop bandwidth over 392 to 408 MHz (MHz) | 8.46 to 10.78 | 7.92 to 9.61 | 7.38 to 9.20 | 5 to 12 | model | model |
+| Phase margin, worst over 392 to 408 MHz (deg) | 58.6 | 57.2 | 59.1 | at least 55 | model | model |
+| Integrated jitter at 4.8 GHz, 10 kHz to 40 MHz (ps rms) | 0.089 | 0.114 | 0.086 | at most 1.5 | model | model, estimate |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic | RTL on the model |
+| Logic DRC and electrical violations after routing | 0, 0 | | | 0 | flow | routed |
+| Logic setup and hold slack, slow and fast (ns) | 3.614, 0.142 and 4.325, 0.101 | | | at least 0 | flow | routed |
 
-The drawn sampler measures 31.42 um by 118.7 um (3730 um2) with 407 fF of wiring. The runs at the crossings of the specification's ranges, the whole transistor loop and the fitted model values are in the datasheet (doc/datasheet.rst). The jitter is not estimated yet; it stands in signoff/pending with every other open item.
+The drawn sampler measures 31.42 um by 118.7 um (3730 um2) with 409 fF of wiring, and the routed logic holds 1481 cells in a block of 244 um by 244 um. The runs at the crossings of the specification's ranges, the power of each block, the phase noise by source, the whole transistor loop and the fitted model values are in the datasheet (doc/datasheet.rst). The rows not met, and every other open item, stand in signoff/pending.
 
 ![Layout of the sampler and pump](doc/plots/sspd_layout.png)
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
+![Cold lock and relock of the model at tt, 105 C](doc/plots/relock.png)
+
+![Phase noise by source at slow](doc/plots/phase_noise.png)
+
 ![VCO tuning curves at tt](doc/plots/tuning_curves.png)
+
+![Routed control logic](doc/plots/logic_layout.png)
 
 ## Commands
 
@@ -67,21 +76,22 @@ Both commands install what they need on a fresh machine (the Python packages of 
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the whole transistor loop at the typical corner on the embedded defaults, from its own band search, then from lock with a 30 ps timing error until it has settled (45 CPU minutes at tt on one thread); `make loop-corners` runs it at slow and fast |
-| `make test` | the tests: the pytest cases of the measurement code, the model and the logic harness, then `signoff run` on every configuration in signoff/ (the PLL in signoff/pinsampler.toml, the drawn sampler in signoff/sspd.toml) |
+| `make test` | the tests: the pytest cases of the measurement code, the model and the logic harness, then `signoff run` on every configuration in signoff/ (the PLL in signoff/pinsampler.toml, the drawn sampler in signoff/sspd.toml), side by side |
 
-`.ci/run` installs the system packages and calls `make test`.
+`.ci/run` installs the system packages, calls `make test` and prints its wall time. `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs every bench at the corners of signoff/pinsampler.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. The project also needs ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen (which `signoff` runs for LVS and extraction), Icarus Verilog, Python 3 (numpy, scipy, cocotb and pytest come from requirements.txt) and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs every bench at the corners of signoff/pinsampler.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. The project also needs ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, Python 3 (numpy, scipy, cocotb and pytest come from requirements.txt) and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | one leaf schematic a block, netlisted to build/netlist/ |
-| layout/ | the layout script of the sampler and pump, and the script of its picture |
+| layout/ | the layout script of the sampler and pump, and the script that draws a layout picture |
 | spice/ | hand-written SPICE above the leaves: the coil, vco, the analog top level and the clock-tree load |
 | benches/ | sign-off decks, the loop and model benches, the loop bench's measurement code, development decks, and the behavioural loop pieces |
 | rtl/ | the control logic in SystemVerilog |
+| flow/ | the OpenROAD flow settings, constraints and script of the logic |
 | tb/ | the cocotb bench of the logic around the loop model |
 | model/ | the edge-by-edge loop model, its fit and the linear loop |
 | signoff/ | the configuration, the locked limits and the pending list |
