@@ -75,16 +75,25 @@ $(VENV)/.done: requirements.txt
 
 # The whole loop on transistors, which the sign-off replaces by two shorter runs
 loop: setup netlist layout
-	PINSAMPLER_LOOP=whole PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	rm -rf build/sim/loop_whole_tt
+	PINSAMPLER_LOOP=whole PATH=$(CURDIR)/$(VENV)/bin:$$PATH bash benches/follow.sh build/sim/loop_whole_tt \
 	    signoff sim signoff/pinsampler.toml loop --corner tt -j 1 --out build/sim/loop_whole_tt
 
 .PHONY: loop-corners
 loop-corners: setup netlist layout
 	for corner in slow fast; do \
-	    PINSAMPLER_LOOP=whole PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    rm -rf build/sim/loop_whole_$$corner; \
+	    PINSAMPLER_LOOP=whole PATH=$(CURDIR)/$(VENV)/bin:$$PATH bash benches/follow.sh build/sim/loop_whole_$$corner \
 	        signoff sim signoff/pinsampler.toml loop --corner $$corner -j 1 --out build/sim/loop_whole_$$corner \
 	        || exit 1; \
 	done
+
+# The loop bench's stepped runs at tt, which the model bench holds its fit to
+.PHONY: recorded
+recorded: setup netlist layout
+	rm -rf build/sim/loop_tt
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/pinsampler.toml loop --corner tt -j 1 --out build/sim/loop_tt
+	cp build/sim/loop_tt/spec/loop/tt/settling.json tests/cases/settling_tt.json
 
 test: setup netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m pytest -q tests

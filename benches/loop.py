@@ -10,7 +10,8 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import loopmeasure  # noqa: E402
-from model.fit import OP_START  # noqa: E402
+from model.fit import OP_START, trouble  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop and run constants
@@ -30,6 +31,9 @@ T_REF          = 1 / F_REF
 N              = 24
 F_TARGET       = N * F_REF
 STEP           = 30e-12
+SMALL_STEP     = 5e-12
+FREQUENCY_STEP = 5e6
+COMPARE_EDGES  = 10
 T_EDGE         = 100e-12
 REF_SWING      = 0.8
 KICK           = 3e-3
@@ -232,6 +236,16 @@ def check_nodes(netlist):
 # Deck pieces
 # ------------------------------------------------------------------------------
 
+PROGRESS = None
+
+
+def progress(text):
+    """A line of progress.log in the run folder, which make loop shows while the run goes on."""
+    if PROGRESS is not None:
+        with open(PROGRESS, "a") as stream:
+            stream.write(text + "\n")
+
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
@@ -318,11 +332,6 @@ def tank_kick(top):
 # ngspice runs
 # ------------------------------------------------------------------------------
 
-# A run whose operating point fell back to a transient op counts as failed, because
-# that op drops the .ic holds and the run starts far from the held Vtune.
-FAILURE = re.compile(r"(?m)^.*(\bError\b|too small|aborted|Transient op started).*$")
-
-
 def saved_nodes(saves):
     """The node voltages and source currents that a list of vector expressions reads."""
     found = re.findall(r"\b[vi]\([^()]+\)", " ".join(saves))
@@ -343,11 +352,13 @@ def run(folder, name, header, netlist, body, stop, saves, step=T_STEP):
     data.unlink(missing_ok=True)
     control = f".control\nset num_threads=1\nrun\nwrdata {data.name} {' '.join(saves)}\n.endc\n"
     deck.write_text(deck_text(name, header, netlist, body, stop, step, saves, control))
+    progress(f"{name}: {stop * 1e9:.2f} ns in one run, log {log}")
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    failure = FAILURE.search(log.read_text(errors="replace"))
+    # A transient op in place of the operating point drops the .ic holds.
+    failure = trouble(log.read_text(errors="replace"), op_fallback=False)
     if done.returncode != 0 or failure or not data.exists():
-        reason = failure.group(0).strip() if failure else f"exit {done.returncode}"
+        reason = failure or f"exit {done.returncode}"
         raise SpiceError(f"ngspice failed in {name} ({reason}), see {log}")
     return dict(zip(saves, loopmeasure.read_wrdata(data)))
 
@@ -356,7 +367,8 @@ class Session:
     """ngspice in pipe mode, for a run that stops, is looked at, altered and resumed."""
 
     def __init__(self, folder, name, header, netlist, body, stop, saves, step=T_STEP, settings=()):
-        self.folder, self.name, self.count, self.started = folder, name, 0, False
+        self.folder, self.name, self.count, self.started, self.stop = folder, name, 0, False, stop
+        self.cpu = 0.0
         deck = folder / f"{name}.sp"
         deck.write_text(deck_text(name, header, netlist, body, stop, step, saves))
         self.log = open(folder / f"{name}.log", "w")
@@ -383,9 +395,9 @@ class Session:
             lines.append(line)
         else:
             self.fail("ngspice stopped")
-        failure = FAILURE.search("".join(lines))
+        failure = trouble("".join(lines), op_fallback=False)
         if failure:
-            self.fail(failure.group(0).strip())
+            self.fail(failure)
 
     def fail(self, reason):
         self.close()
@@ -393,6 +405,8 @@ class Session:
 
     def advance(self, stop):
         """Run on to the first time point after stop."""
+        progress(f"{self.name}: on to {stop * 1e9:.2f} of at most {self.stop * 1e9:.2f} ns, "
+                 f"log {self.folder / self.name}.log")
         self.command("delete all")
         self.command(f"stop when time > {stop:.6e}")
         self.command("resume" if self.started else "run")
@@ -408,15 +422,19 @@ class Session:
         return dict(zip(saves, loopmeasure.read_wrdata(data)))
 
     def close(self):
-        if self.process.poll() is None:
+        """End ngspice and keep the CPU time it took."""
+        if self.process.returncode is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
             except BrokenPipeError:
                 pass
             self.log.write(self.process.stdout.read())
-            self.process.wait()
-        self.log.close()
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = usage.ru_utime + usage.ru_stime
+        if not self.log.closed:
+            self.log.close()
 
 
 # ------------------------------------------------------------------------------
@@ -594,6 +612,7 @@ def tank_lines(top, tuning, curve, control=None):
         f" - {F_TARGET:.6e})",
         f"c{name}_phase {PHASE}_excess {vss} 1n",
         f"r{name}_phase {PHASE}_excess {vss} 1e15",
+        f"i{name}_step {vss} {PHASE}_excess dc 0",
         f"v{name}_trim {PHASE} {PHASE}_excess 0",
         f"x{name}_tank {pins['tankp']} {pins['tankn']} {PHASE} {vss} tank_model f0={F_TARGET:.6e}"
         f" amplitude={tuning.amplitude:.6f} common={tuning.common:.6f} ctank={tuning.tank_c:.6e}"
@@ -604,6 +623,10 @@ def tank_lines(top, tuning, curve, control=None):
 
 def trim_source(top):
     return f"v.{TOP}v{top.only('vco').name[1:]}_trim"
+
+
+def frequency_source(top):
+    return f"i.{TOP}i{top.only('vco').name[1:]}_step"
 
 
 @dataclass
@@ -618,6 +641,7 @@ class DividerFit:
     edge_time: float = 0.0
     threshold: float = 0.0
     load: float = 0.0
+    pair: tuple = ()
 
 
 def divider_lines(instance, top, fit):
@@ -635,8 +659,9 @@ def divider_lines(instance, top, fit):
     flops = [f"{name}_q{index}" for index in range(DIVIDERS[instance.cell])]
     high, low = fit.levels["out"]
     delay = max(fit.delay - fit.edge_time / 2, 1e-15)
+    clock = f"%vd({' '.join(fit.pair)})" if fit.pair else pins["ck"]
     lines = [f"* {instance.name} as a model, a Johnson counter clocked through its measured delay",
-             f"a{name}_ck [{pins['ck']}] [{name}_ck] {name}_adc",
+             f"a{name}_ck [{clock}] [{name}_ck] {name}_adc",
              f"a{name}_rst [{pins['rst']}] [{name}_rst] {name}_adc",
              f"a{name}_inv {flops[-1]} {name}_d0 {name}_inv"]
     for index, flop in enumerate(flops):
@@ -644,8 +669,8 @@ def divider_lines(instance, top, fit):
         lines.append(f"a{name}_f{index} {data} {name}_ck NULL {name}_rst {flop} {flop}_n {name}_ff")
     outputs = {"out": flops[-1]} | ({"q0": flops[0], "q1": flops[1]} if "q0" in pins else {})
     lines += [f"a{name}_{port} [{flop}] [{pins[port]}] {name}_dac" for port, flop in outputs.items()]
-    lines += [f"c{name}_load {pins['ck']} {vss} {fit.load:.4e}",
-              f".model {name}_adc adc_bridge(in_low={fit.threshold - 1e-3:.4f} in_high={fit.threshold + 1e-3:.4f}"
+    lines += [f"c{name}_load {pins['ck']} {vss} {fit.load:.4e}"] if not fit.pair else []
+    lines += [f".model {name}_adc adc_bridge(in_low={fit.threshold - 1e-3:.4f} in_high={fit.threshold + 1e-3:.4f}"
               " rise_delay=1e-15 fall_delay=1e-15)",
               f".model {name}_ff d_dff(clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 ic=0"
               f" rise_delay={delay:.4e} fall_delay={delay:.4e})",
@@ -656,9 +681,15 @@ def divider_lines(instance, top, fit):
 
 
 def behavioural_top(top, tuning, fits):
-    """The top level with the oscillator and dividers replaced by models, every other block kept."""
+    """The top level with the oscillator and dividers replaced by models, every other block kept.
+
+    The converter ahead of the feedback divide-by-6 is part of that stage's
+    model, which is clocked by the CML pair itself.
+    """
     body = []
     for instance in top.instances:
+        if instance.cell == "cml2cmos":
+            continue
         if instance.cell == "vco":
             body += tank_lines(top, tuning, tuning.curve())
         elif instance.cell == "cml_div2" or instance.cell in DIVIDERS:
@@ -690,8 +721,8 @@ def sharpness(ratio):
     return 0.5 * (low + high)
 
 
-def fit_dividers(top, columns, loads, start, stop):
-    """Divider models from a transistor run: CML phases and levels, TSPC delays and edges."""
+def cml_fits(top, columns, start, stop):
+    """CML divider models from a transistor run: phase of each output pair against the VCO, levels and edges."""
     crossings = loopmeasure.rising_crossings(*columns[top.vco_signal()])
     ratios = vco_ratios(top)
     fits = {}
@@ -716,69 +747,117 @@ def fit_dividers(top, columns, loads, start, stop):
             omega = 2 * math.pi * F_TARGET / fit.ratio
             fit.sharpness[plus] = sharpness(slope_at(time, value, rises) / ((high - low) * omega))
         fits[instance.name] = fit
-
-    for instance in top.of_cell(*DIVIDERS):
-        pins = top.pins(instance)
-        clock_time, clock = columns[f"v({top.probe(pins['ck'])})"]
-        out_time, out = columns[f"v({top.probe(pins['out'])})"]
-        keep = (out_time > start) & (out_time < stop)
-        middle = mid_level(out[keep])
-        high, low = float(np.median(out[keep][out[keep] > middle])), float(np.median(out[keep][out[keep] < middle]))
-        threshold = mid_level(clock[(clock_time > start) & (clock_time < stop)])
-        clock_rises = loopmeasure.rising_crossings(clock_time, clock, threshold)
-        out_rises = loopmeasure.rising_crossings(out_time[keep], out[keep], 0.5 * (high + low))
-        delays = [edge - clock_rises[clock_rises < edge][-1] for edge in out_rises if np.any(clock_rises < edge)]
-        if len(delays) < 2:
-            raise SpiceError(f"{instance.name} does not divide in the transistor run")
-        fits[instance.name] = DividerFit("tspc", delay=float(np.median(delays)), levels={"out": (high, low)},
-                                         edge_time=float((high - low) / slope_at(out_time, out, out_rises)),
-                                         threshold=threshold, load=loads[instance.name])
     return fits
 
 
-def divider_loads(bench):
-    """Clock-input load of each TSPC stage, from the charge each edge of a 50 ohm clock draws."""
+def converter_feeds(top):
+    """The CML pair behind each TSPC stage that a cml2cmos clocks, as {stage: (plus, minus, driver, port)}."""
+    found = {}
+    for instance in top.of_cell(*DIVIDERS):
+        feeder = [other for other in top.of_cell("cml2cmos") if top.pin(other, "out") == top.pin(instance, "ck")]
+        if not feeder:
+            continue
+        plus, minus = top.pin(feeder[0], "inp"), top.pin(feeder[0], "inn")
+        for driver in top.of_cell("cml_div2"):
+            pins = top.pins(driver)
+            for port, other in (("ip", "in"), ("qp", "qn")):
+                if pins[port] == plus and pins[other] == minus:
+                    found[instance.name] = (plus, minus, driver.name, port)
+        if instance.name not in found:
+            raise SpiceError(f"{feeder[0].name} is not fed by a CML divider pair")
+    return found
+
+
+def tspc_fits(bench, cml):
+    """TSPC divider models from each stage on transistors, clocked at its own frequency.
+
+    A stage behind cml2cmos is run with its converter, fed by the CML
+    divider's model with the levels and edges fitted in cml, and its delay
+    counts from the pair's crossing. Any other stage is clocked through
+    50 ohm, and the charge that each clock edge draws loads the model's
+    clock net. The run lasts three and a half output periods of the slowest
+    stage, so that every stage divides twice.
+    """
     folder, header, netlist, top = bench
     stages = top.of_cell(*DIVIDERS)
     if not stages:
         return {}
     ratios = vco_ratios(top)
+    feeds = converter_feeds(top)
     frequencies = {}
     for instance in stages:
-        feeder = [other for other in top.of_cell("cml2cmos") if top.pin(instance, "ck") in other.nets]
-        source = top.pin(feeder[0], "inp") if feeder else None
-        frequencies[instance.name] = F_TARGET / ratios[source] if source in ratios else F_REF
+        feed = feeds.get(instance.name)
+        frequencies[instance.name] = F_TARGET / ratios[feed[0]] if feed else F_REF
 
     fixed = {"vdd": "vdd", "vss": "0", "rst": "0"}
-    lines, saves = [supplies()], []
+    lines, saves = [f".include {MODELS}\n" + supplies()], []
     for instance in stages:
         name, period = instance.name[1:], 1 / frequencies[instance.name]
         nets = [fixed.get(port, f"{name}_{port}") for port in top.cell_ports[instance.cell]]
-        lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {period / 4:.4e} {T_EDGE:.3e} {T_EDGE:.3e}"
-                  f" {period / 2 - T_EDGE:.4e} {period:.4e})",
-                  f"r{name} {name}_src {name}_ck 50",
-                  f"x{name} {' '.join(nets)} {instance.cell}"]
-        saves += [f"i(v{name})", f"v({name}_src)"]
-    columns = run(folder, "divider_loads", header, netlist, "\n".join(lines) + "\n",
-                  2.5 / min(frequencies.values()), saves)
+        feed = feeds.get(instance.name)
+        if feed:
+            pair = cml[feed[2]]
+            high, low = pair.levels[feed[3]]
+            lines += [f"x{name}_src 0 {name}_inp {name}_inn 0 cml_model f0={F_TARGET:.6e} ratio={pair.ratio:g}"
+                      f" edge=0 high={high:.6f} low={low:.6f} sharpness={pair.sharpness[feed[3]]:.4f}",
+                      f"x{name}_convert {name}_inp {name}_inn {name}_ck vdd 0 cml2cmos"]
+            saves += [f"v({name}_inp)-v({name}_inn)"]
+        else:
+            lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {period / 4:.4e} {T_EDGE:.3e} {T_EDGE:.3e}"
+                      f" {period / 2 - T_EDGE:.4e} {period:.4e})",
+                      f"r{name} {name}_src {name}_ck 50"]
+            saves += [f"i(v{name})", f"v({name}_src)", f"v({name}_ck)"]
+        lines.append(f"x{name} {' '.join(nets)} {instance.cell}")
+        saves.append(f"v({name}_out)")
+    stop = max(3.5 * 2 * DIVIDERS[instance.cell] / frequencies[instance.name] for instance in stages)
+    columns = run(folder, "tspc_stages", header, netlist, "\n".join(lines) + "\n", stop, saves)
 
-    loads = {}
+    fits = {}
     for instance in stages:
         name = instance.name[1:]
-        time, current = columns[f"i(v{name})"]
-        source_time, source = columns[f"v({name}_src)"]
-        level = source.max() / 2
-        edges = np.concatenate([loopmeasure.rising_crossings(source_time, source, level),
-                                loopmeasure.rising_crossings(source_time, -source, -level)])
-        charges = []
-        for edge in edges[edges > 1 / frequencies[instance.name]]:
-            inside = (time > edge - T_EDGE) & (time < edge + T_EDGE)
-            if inside.sum() > 3:
-                charges.append(abs(np.trapezoid(current[inside], time[inside])))
-        if not charges:
-            raise SpiceError(f"no clock edge in the load run of {instance.name}")
-        loads[instance.name] = float(np.mean(charges) / (2 * level))
-    return loads
+        feed = feeds.get(instance.name)
+        load, pair = 0.0, ()
+        if feed:
+            clock_time, clock = columns[f"v({name}_inp)-v({name}_inn)"]
+            threshold, pair = 0.0, feed[:2]
+        else:
+            time, current = columns[f"i(v{name})"]
+            source_time, source = columns[f"v({name}_src)"]
+            level = source.max() / 2
+            edges = np.concatenate([loopmeasure.rising_crossings(source_time, source, level),
+                                    loopmeasure.rising_crossings(source_time, -source, -level)])
+            charges = []
+            for edge in edges[edges > 1 / frequencies[instance.name]]:
+                inside = (time > edge - T_EDGE) & (time < edge + T_EDGE)
+                if inside.sum() > 3:
+                    charges.append(abs(np.trapezoid(current[inside], time[inside])))
+            if not charges:
+                raise SpiceError(f"no clock edge in the run of {instance.name}")
+            load = float(np.mean(charges) / (2 * level))
+            clock_time, clock = columns[f"v({name}_ck)"]
+            threshold = mid_level(clock)
+
+        out_time, out = columns[f"v({name}_out)"]
+        keep = out_time > 1 / frequencies[instance.name]
+        middle = mid_level(out[keep])
+        high, low = float(np.median(out[keep][out[keep] > middle])), float(np.median(out[keep][out[keep] < middle]))
+        out_rises = loopmeasure.rising_crossings(out_time[keep], out[keep], 0.5 * (high + low))
+
+        def delays_after(clock_rises):
+            return [edge - clock_rises[clock_rises < edge][-1] for edge in out_rises if np.any(clock_rises < edge)]
+
+        delays = delays_after(loopmeasure.rising_crossings(clock_time, clock, threshold))
+        if pair:
+            # The converter may invert, so the stage is clocked by whichever crossing of the pair comes last.
+            falling = delays_after(loopmeasure.rising_crossings(clock_time, -clock, -threshold))
+            if falling and delays and np.median(falling) < np.median(delays):
+                delays, pair = falling, pair[::-1]
+        if len(delays) < 2:
+            raise SpiceError(f"{instance.name} does not divide in its run")
+        fits[instance.name] = DividerFit("tspc", delay=float(np.median(delays)), levels={"out": (high, low)},
+                                         edge_time=float((high - low) / slope_at(out_time, out, out_rises)),
+                                         threshold=threshold, load=load, pair=pair)
+    return fits
 
 
 # ------------------------------------------------------------------------------
@@ -914,14 +993,28 @@ def start_top(bench, tuning, lock_timing, stop):
     return TopStart(session, vtune, frequency, delay, first)
 
 
-def ten_cycles(bench, tuning, lock_timing):
-    """Ten reference cycles of the whole top level on transistors, from lock with a STEP timing error."""
-    top = bench[3]
+def probe_top(bench, tuning, lock_timing):
+    """The top level started for the ten-cycle run, with the fits that the settling run takes from its probe."""
+    folder, header, netlist, top = bench
     start = start_top(bench, tuning, lock_timing, PROBE + (TEN + 4) * T_REF)
+    columns = start.session.vectors(top_saves(top))
+
+    # model tank refitted to the top level: frequency offset, swing and common mode
+    tuning.top_offset = start.frequency - tuning.frequency(start.vtune)
+    time, value = columns[top.vco_signal()]
+    tuning.amplitude = 0.5 * np.ptp(value[time > PROBE_FROM])
+    common_time, common = columns[f"v({TOP}{top.tank()[0]})+v({TOP}{top.tank()[1]})"]
+    tuning.common = 0.5 * float(np.mean(common[common_time > PROBE_FROM]))
+    delay = clock_delay(reference_rises(start.delay, time[-1]), top.sampling_edges(columns))
+    return start, cml_fits(top, columns, PROBE_FROM, PROBE), delay
+
+
+def ten_cycles(start, top):
+    """The rest of the ten-cycle run: ten reference cycles from the sampling edge at start.first."""
     start.session.advance(start.first + TEN * T_REF + 0.3e-9)
     columns = start.session.vectors(top_saves(top))
     start.session.close()
-    return start, columns
+    return columns
 
 
 def counted_cycles(top, columns, first, lock_timing):
@@ -982,25 +1075,29 @@ def quiet(timing):
 @dataclass
 class Settling:
     columns: dict
-    step_time: float
     lock_timing: float
     pre_drift: float
+    events: list
+    cpu: float
 
 
-def settling(bench, tuning, fits, detector_fit, delay):
-    """Model oscillator and dividers with every other block on transistors, a STEP reference step from lock.
+def settling(bench, tuning, fits, detector_fit, delay, plan, name="settling"):
+    """Model oscillator and dividers with every other block on transistors, stepped from lock.
 
     The run starts in lock from its operating point. Once the first whole
     cycle has been sampled, the model VCO's phase is trimmed onto the lock
     point, which takes out the difference between this deck's clock delay
     and the top level's. When the timing has sat still for PRE_MIN cycles
-    the reference steps by STEP at a plateau, and the run goes on until the
-    last WINDOW_CYCLES + 1 edges have settled, or for POST_MAX cycles.
+    the events of plan follow one another. After "step" (the reference by
+    STEP) the run waits until the last WINDOW_CYCLES + 1 edges have settled,
+    or POST_MAX cycles, and after "small" (the reference by SMALL_STEP) or
+    "frequency" (the model VCO by FREQUENCY_STEP) for COMPARE_EDGES edges.
+    Each event is kept as (name, kind, size, time of the alter).
     """
     folder, header, netlist, top = bench
     first = SETTLE_START + delay + T_REF
     theta = (math.pi - 2 * math.pi * F_TARGET * (first - detector_fit.lock_timing)) % (2 * math.pi)
-    stop = SETTLE_START + (PRE_MAX + POST_MAX + 4) * T_REF
+    stop = SETTLE_START + (PRE_MAX + POST_MAX + 2 * COMPARE_EDGES + 8) * T_REF
     deck = (supplies() + reference(SETTLE_START, stop) + controls(tuning.band, sspd_on=True)
             + behavioural_top(top, tuning, fits) + instantiate(top, "pinsampler_settling")
             + f".ic {filter_holds(top, tuning.lock_vtune())} {sampler_holds(top, tuning.vcm)}"
@@ -1010,12 +1107,13 @@ def settling(bench, tuning, fits, detector_fit, delay):
     # fails (as at fast). Gmin stepping from the start can leave the pfd's
     # latches in another of their DC states than the plain start does.
     for options in ("", OP_START):
-        session = Session(folder, "settling", header, netlist, options + deck, stop, saves, step=T_STEP_MODEL,
+        session = Session(folder, name, header, netlist, options + deck, stop, saves, step=T_STEP_MODEL,
                           settings=[f"xtrtol={XSPICE_TRTOL}"])
         try:
             session.advance(first + T_REF / 4)
             break
         except SpiceError:
+            session.close()
             if options:
                 raise
 
@@ -1031,100 +1129,162 @@ def settling(bench, tuning, fits, detector_fit, delay):
         session.fail("no sampling edge where the start placed it")
     session.alter(f"{trim_source(top)} dc = {-2 * math.pi * F_TARGET * (timing[0] - detector_fit.lock_timing):.6f}")
 
-    step_time, cycle = None, 1
+    delay_now = SETTLE_START
+
+    def fire(event, now):
+        nonlocal delay_now
+        if event == "frequency":
+            session.alter(f"{frequency_source(top)} dc = {2e-9 * math.pi * FREQUENCY_STEP:.6e}")
+            return (event, "frequency", FREQUENCY_STEP, now)
+        size = STEP if event == "step" else SMALL_STEP
+        delay_now += size
+        session.alter(f"@vref[td] = {delay_now:.6e}")
+        return (event, "phase", size, now)
+
+    events, pending, cycle = [], list(plan), 1
+    lock_timing = pre_drift = None
     while True:
         cycle += CHECK_CYCLES
-        session.advance(SETTLE_START + cycle * T_REF + T_REF / 4)
+        now = SETTLE_START + cycle * T_REF + T_REF / 4
+        session.advance(now)
         edges, timing = timing_now()
         edges, timing = edges[1:], timing[1:]
-        if step_time is None:
-            if (timing.size >= PRE_MIN and quiet(timing)) or cycle >= PRE_MAX:
-                step_time = SETTLE_START + cycle * T_REF + T_REF / 4
+        if not events:
+            done = (timing.size >= PRE_MIN and quiet(timing)) or cycle >= PRE_MAX
+            if done:
                 lock_timing = float(np.mean(timing[-PRE_MIN:]))
                 pre_drift = float(np.polyfit(np.arange(PRE_MIN), timing[-PRE_MIN:], 1)[0])
-                session.alter(f"@vref[td] = {SETTLE_START + STEP:.6e}")
-            continue
-        after = edges > step_time
-        if after.sum() > loopmeasure.WINDOW_CYCLES and (
-                window_settled(timing[after] - lock_timing) or after.sum() >= POST_MAX):
+        else:
+            after = edges > events[-1][3]
+            if events[-1][0] == "step":
+                done = after.sum() > loopmeasure.WINDOW_CYCLES and (
+                    window_settled(timing[after] - lock_timing) or after.sum() >= POST_MAX)
+            else:
+                done = after.sum() > COMPARE_EDGES
+        if done and not pending:
             break
+        if done:
+            events.append(fire(pending.pop(0), now))
+        if cycle * T_REF > stop - SETTLE_START - 2 * T_REF:
+            session.fail("the run reached the end of its deck")
 
     columns = session.vectors(saves)
     session.close()
-    return Settling(columns, step_time, lock_timing, pre_drift)
+    return Settling(columns, lock_timing, pre_drift, events, session.cpu)
 
 
 # ------------------------------------------------------------------------------
-# Loop model on this corner's fits
+# Loop model of the model bench against the runs
 # ------------------------------------------------------------------------------
 
-def model_parameters(bench, tuning):
-    """Model parameters of this corner, on the same fits as the settling run.
+class ModelFit:
+    """model.fit at this corner, the model bench's own decks and code, in a process beside the runs."""
 
-    The tuning of the locked band and the tank amplitude are the bench's own,
-    the filter, leakage, sampler and pump come from the model's block fits.
-    Every band row repeats the locked band, the only one a step response
-    uses, and the helper is left out because it is off in both runs.
+    def __init__(self, header, netlist, folder):
+        self.folder = folder / "model"
+        self.folder.mkdir(exist_ok=True)
+        self.out = self.folder / "params.json"
+        self.out.unlink(missing_ok=True)
+        self.log = self.folder / "fit.log"
+        corner, temp = os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_TEMP", "27")
+        command = [sys.executable, "-m", "model.fit", str(header), str(netlist), str(self.folder),
+                   "--out", str(self.out),
+                   "--generated-by", f"model.fit in benches/loop.py at {corner}, {temp} C, folder {self.folder}"]
+        with open(self.log, "w") as stream:
+            self.process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        progress(f"model fit: running beside the transistor runs, log {self.log}")
+
+    def result(self):
+        """The fitted parameters and the CPU seconds of the fit with its ngspice runs."""
+        from model.loop import Parameters
+
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        if self.process.returncode != 0 or not self.out.exists():
+            raise SpiceError(f"the model fit failed (exit {self.process.returncode}), see {self.log}")
+        return Parameters.load(self.out), usage.ru_utime + usage.ru_stime
+
+
+def model_lock_timing(params, band, vtune):
+    """The model's stable lock point as sampling edge minus the VCO's rising crossing, in seconds.
+
+    The model's phase leads the fitted tank sine by the held voltage's phase,
+    and the timed crossing is where that sine falls through zero.
     """
-    from model import fit as blocks
-    from model.loop import BANDS, Parameters
-
-    folder, header, netlist, top = bench
-    where = folder / "model"
-    where.mkdir(exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
-    vtune = tuning.lock_vtune()
-    try:
-        leakage, curves = blocks.measure_vtune_node(header, netlist, where)
-        middle = int(np.argmin(np.abs(np.array(blocks.FILTER_VTUNE) - vtune)))
-        r1, c1, c2, _ = blocks.fit_filter(*curves[middle])
-        c2_table = [blocks.fit_filter(*curve, fixed=(r1, c1))[2] for curve in curves]
-        f_tank = (N + 1 / blocks.SLIDE) * F_REF
-        admittance, preset, vtmon = blocks.measure_monitors(header, netlist, where, f_tank)
-        preset_v, preset_ohm = blocks.fit_preset(*preset, r1)
-        low, high = blocks.fit_thresholds(*vtmon, vdd)
-        f_tank, vectors = blocks.measure_sampler(header, netlist, where, tuning.amplitude, admittance, vtune)
-        phases, holds, node_amplitude, duty, waveform = blocks.sampler_record(f_tank, vectors, vdd)
-        gain, _, offset, _ = blocks.fit_held(phases, holds)
-        coefficients, taus, _ = blocks.fit_pump(*waveform)
-    except (blocks.SimulationError, ValueError) as error:
-        raise SpiceError(f"model fit failed: {error}") from None
-    scale = tuning.amplitude / node_amplitude
-    pump_v = np.linspace(-1.1, 1.1, blocks.PUMP_POINTS) * max(abs(holds.min()), abs(holds.max())) * scale
-    volts, hertz = tuning.curve()
-    return Parameters(
-        corner=os.environ.get("SIGNOFF_CORNER", ""), temp_c=float(os.environ.get("SIGNOFF_TEMP") or 27),
-        tuning_vtune_v=volts.tolist(), tuning_freq_hz=[hertz.tolist()] * BANDS,
-        pump_v=pump_v.tolist(), pump_a=np.polyval(coefficients[::-1], pump_v).tolist(), pump_tau_s=taus,
-        held_gain_v=float(gain * scale), held_offset_v=offset, pump_duty=duty,
-        r1_ohm=r1, c1_f=c1, c2_f=c2, c2_vtune_v=list(blocks.FILTER_VTUNE), c2_table_f=c2_table,
-        leak_a=blocks.fit_leakage(leakage), deadzone_s=0.0, helper_a=0.0,
-        preset_v=preset_v, preset_ohm=preset_ohm, vtmon_low_v=low, vtmon_high_v=high, vdd_v=vdd,
-        generated_by="benches/loop.py, its own tuning with the model's block fits")
+    points = params.lock_phases(1.0 if params.kvco(band, vtune) >= 0 else -1.0, params.amplitude(band, vtune))
+    if not points.size:
+        raise SpiceError("the fitted detector has no stable lock point")
+    held_phase = float(params.notes.get("held_phase_rad", 0.0)) / (2 * math.pi)
+    cycles = (points[0] - held_phase - 0.5 + 0.5) % 1.0 - 0.5
+    return cycles / float(params.frequency(band, vtune))
 
 
-def model_trajectory(params, band, start_error, edges):
-    """Timing error of the model at each reference edge, from lock with start_error."""
+def with_offset(params, offset):
+    """The parameters with every tuning curve moved by offset hertz."""
+    from model.loop import Parameters
+
+    data = asdict(params)
+    data["tuning_freq_hz"] = [[value + offset for value in row] for row in params.tuning_freq_hz]
+    return Parameters(**data)
+
+
+def model_run(params, band, edges, start_error, events):
+    """The model through the events of a run, from lock at its first stepped edge.
+
+    The model starts with the run's error at that edge and meets every later
+    event as the run did: a reference step as a jump of its VCO phase at the
+    first edge after the alter, a frequency step from the period in which it
+    was altered, by the share of that period left after the alter. Returns
+    the model's timing error at every edge, NaN before the first.
+    """
     from model.loop import Controls, Loop
 
+    first = int(np.flatnonzero(edges > events[0][3])[0])
     loop = Loop(params, fref_hz=F_REF)
-    loop.start_locked(band, start_error)
+    loop.start_locked(band, float(start_error))
     controls = Controls(band=band, bias_en=True, vco_en=True, sspd_en=True, fll_en=False, fll_clr=True,
                         div_rst=False, vtmon_en=True, drv_en=True)
-    return np.array([loop.cycle(controls).timing_error_s for _ in range(edges)])
+    jumps = {int(np.flatnonzero(edges > time)[0]): size for _, kind, size, time in events[1:] if kind == "phase"}
+    offsets = {}
+    for _, kind, size, time in events:
+        if kind == "frequency":
+            last = int(np.flatnonzero(edges < time)[-1])
+            offsets[last] = size * (edges[last + 1] - time) / T_REF
+            offsets[last + 1] = size
+    model = np.full(edges.size, np.nan)
+    for edge in range(first, edges.size):
+        if edge in jumps:
+            loop.phase += jumps[edge] * float(params.frequency(band, loop.vtune))
+        if edge in offsets:
+            loop.params = with_offset(params, offsets[edge])
+        model[edge] = loop.cycle(controls).timing_error_s
+    return model
 
 
-def model_error(params, band, runs):
-    """Model against transistors on the phase-step response, in percent.
+def step_windows(edges, errors, model, events):
+    """Model against run in the window of each event, in percent, by the event's name.
 
-    runs holds timing-error trajectories, each against its own lock timing:
-    the settling run's from its reference step, and the ten-cycle run's. The
-    model starts in lock with each run's first error and is advanced edge by
-    edge. The figure is the largest difference between model and run at any
-    edge of either trajectory, in percent of that run's first error.
+    Each trajectory is taken from its own error just ahead of the event, so
+    that an earlier difference does not count twice. A phase step's window
+    is its first stepped edge and COMPARE_EDGES more, whose open-loop error
+    is the step. A frequency step's window is the COMPARE_EDGES edges after
+    it, whose open-loop error is the phase ramp of the step since the alter.
     """
-    return max(loopmeasure.model_error_pct(errors, model_trajectory(params, band, errors[0], errors.size), errors[0])
-               for errors in runs)
+    found = {}
+    for name, kind, size, time in events:
+        begin = int(np.flatnonzero(edges > time)[0])
+        if kind == "phase":
+            window = slice(begin, begin + COMPARE_EDGES + 1)
+            run, ahead = errors[window] - (errors[begin] - size), model[window] - (model[begin] - size)
+            open_loop = np.full(COMPARE_EDGES + 1, size)
+        else:
+            window = slice(begin, begin + COMPARE_EDGES)
+            run, ahead = errors[window] - errors[begin - 1], model[window] - model[begin - 1]
+            open_loop = (edges[window] - time) * size / F_TARGET
+        if run.size != open_loop.size:
+            raise SpiceError(f"the run ends inside the window of its {name} step")
+        found[name] = loopmeasure.model_error_pct(run, ahead, open_loop)
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -1158,38 +1318,103 @@ def fitted(tuning, detector_fit):
     figure("detector_lock_ps", detector_fit.lock_timing * 1e12, 2)
 
 
-def two_runs(bench, tuning, detector_fit):
-    """The ten-cycle run and the settling run, which stand in for the whole loop, and the model."""
+@dataclass
+class Stepped:
+    """A settling run's timing against its own lock, from the edge before its first event on."""
+    events: list
+    lock_timing: float
+    edges: np.ndarray
+    errors: np.ndarray
+
+    @classmethod
+    def of(cls, top, result):
+        crossings = loopmeasure.rising_crossings(*result.columns[top.vco_signal()])
+        edges, timing = loopmeasure.timing_series(crossings, top.sampling_edges(result.columns))
+        keep = edges > result.events[0][3] - T_REF
+        return cls(result.events, result.lock_timing, edges[keep], timing[keep] - result.lock_timing)
+
+
+def held_to(params, band, vtune, runs):
+    """Model against stepped runs: lock error and each event's window, in percent, by name."""
+    found = {}
+    for run_ in runs:
+        first = int(np.flatnonzero(run_.edges > run_.events[0][3])[0])
+        model = model_run(params, band, run_.edges, run_.errors[first], run_.events)
+        found |= step_windows(run_.edges, run_.errors, model, run_.events)
+    found["lock"] = loopmeasure.lock_error_pct(model_lock_timing(params, band, vtune), runs[0].lock_timing,
+                                               1 / F_TARGET)
+    return found
+
+
+def compare(params, band, vtune, runs):
+    """Model against the stepped runs, printed by window, and model_error_pct as the worst."""
+    found = held_to(params, band, vtune, runs)
+    print("model of the model bench's fit against the stepped runs")
+    figure("lock_timing_ps", runs[0].lock_timing * 1e12, 2)
+    figure("model_lock_timing_ps", model_lock_timing(params, band, vtune) * 1e12, 2)
+    for name, value in found.items():
+        figure(f"model_error_{name}_pct", value, 1)
+    figure("model_error_pct", max(found.values()), 1)
+
+
+def record(path, tuning, runs):
+    """The stepped runs from their first event on, which a later model fit can be held to."""
+    corner, temp = os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ.get("SIGNOFF_TEMP") or 27)
+    path.write_text(json.dumps(
+        {"generated_by": f"benches/loop.py (make recorded), settling and step runs at {corner}, {temp:g} C",
+         "corner": corner, "temp_c": temp, "band": tuning.band, "vtune_lock_v": tuning.lock_vtune(),
+         "runs": [{"events": run_.events, "lock_timing_s": run_.lock_timing, "edges_s": run_.edges.tolist(),
+                   "errors_s": run_.errors.tolist()} for run_ in runs]}, indent=1) + "\n")
+
+
+def held_to_record(params, path):
+    """Model against recorded stepped runs: lock error and each window, in percent, by name."""
+    try:
+        data = json.loads(Path(path).read_text())
+        runs = [Stepped([(str(name), str(kind), float(size), float(time)) for name, kind, size, time in run_["events"]],
+                        float(run_["lock_timing_s"]), np.array(run_["edges_s"], float),
+                        np.array(run_["errors_s"], float)) for run_ in data["runs"]]
+        band, vtune = int(data["band"]), float(data["vtune_lock_v"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: not a recorded settling run ({error})") from None
+    if not runs or any(run_.edges.size != run_.errors.size or not run_.events for run_ in runs):
+        raise ValueError(f"{path}: not a recorded settling run (edges, errors or events missing)")
+    return held_to(params, band, vtune, runs)
+
+
+def two_runs(bench, tuning, detector_fit, fitting):
+    """The ten-cycle run and the settling run, which stand in for the whole loop, and the model.
+
+    Both start from one probe of the top level on transistors, which gives
+    the settling run its tank refit and CML divider fits. The rest of the
+    ten-cycle run, the settling run with its STEP and a run of the same deck
+    with the small and frequency steps go on side by side in threads.
+    """
     folder, header, netlist, top = bench
+    progress("top level: operating point and probe of its frequency")
+    start, fits, delay = probe_top(bench, tuning, detector_fit.lock_timing)
     before = cpu_seconds()
-    loads = divider_loads(bench)
-    print("divider load run: each TSPC stage on transistors from a 50 ohm clock")
-    figure("divider_load_cpu_s", cpu_seconds() - before, 0)
-    before = cpu_seconds()
-    start, columns = ten_cycles(bench, tuning, detector_fit.lock_timing)
-    ten_cpu = cpu_seconds() - before
+    progress("TSPC stages: each on transistors at its own clock")
+    fits |= tspc_fits(bench, fits)
+    figure("tspc_fit_cpu_s", cpu_seconds() - before, 0)
 
-    # Refit the model tank to the top level: its frequency offset, swing and common mode.
-    tuning.top_offset = start.frequency - tuning.frequency(start.vtune)
-    time, value = columns[top.vco_signal()]
-    tuning.amplitude = 0.5 * np.ptp(value[time > start.first])
-    common_time, common = columns[f"v({TOP}{top.tank()[0]})+v({TOP}{top.tank()[1]})"]
-    tuning.common = 0.5 * float(np.mean(common[common_time > start.first]))
-    delay = clock_delay(reference_rises(start.delay, time[-1]), top.sampling_edges(columns))
-    fits = fit_dividers(top, columns, loads, start.first - T_REF, start.first + TEN * T_REF)
-
-    before = cpu_seconds()
-    result = settling(bench, tuning, fits, detector_fit, delay)
-    settling_cpu = cpu_seconds() - before
+    progress("settling and step runs: beside the rest of the ten-cycle run")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        ten = pool.submit(ten_cycles, start, top)
+        steps = pool.submit(settling, bench, tuning, fits, detector_fit, delay, ["small", "frequency"], "steps")
+        result = settling(bench, tuning, fits, detector_fit, delay, ["step"])
+        columns = ten.result()
+        stepped = steps.result()
     counted = counted_cycles(top, columns, start.first, result.lock_timing)
 
     crossings = loopmeasure.rising_crossings(*result.columns[top.vco_signal()])
     sampled = top.sampling_edges(result.columns)
     edges, timing = loopmeasure.timing_series(crossings, sampled)
-    after = edges > result.step_time
-    errors = timing[after] - result.lock_timing
-    late = np.flatnonzero(np.abs(errors) > 5e-12)
-    settle_time = edges[after][late[-1] + 1] - result.step_time if late.size and late[-1] + 1 < errors.size else 0.0
+    errors = timing - result.lock_timing
+    step_time = result.events[0][3]
+    after = edges > step_time
+    late = np.flatnonzero(np.abs(errors[after]) > 5e-12)
+    settle_time = edges[after][late[-1] + 1] - step_time if late.size and late[-1] + 1 < after.sum() else 0.0
 
     write_trace(folder / "settling.csv", edges, timing, result.lock_timing, result.columns["v(vtune)"])
     ten_edges, ten_timing = loopmeasure.timing_series(loopmeasure.rising_crossings(*columns[top.vco_signal()]),
@@ -1200,7 +1425,7 @@ def two_runs(bench, tuning, detector_fit):
         {"band": tuning.band, "tuning": tuning.table, "top_offset_hz": tuning.top_offset,
          "vtune_lock_v": tuning.lock_vtune(), "amplitude_v": tuning.amplitude, "common_v": tuning.common,
          "tank_capacitance_f": tuning.tank_c, "clock_delay_s": delay, "lock_timing_s": result.lock_timing,
-         "detector_gain_a_per_rad": detector_fit.gain,
+         "detector_gain_a_per_rad": detector_fit.gain, "events": result.events + stepped.events,
          "dividers": {name: fit.__dict__ for name, fit in fits.items()}}, indent=1, default=float))
 
     print("ten-cycle run: whole top level on transistors, from lock with a 30 ps timing error")
@@ -1210,32 +1435,34 @@ def two_runs(bench, tuning, detector_fit):
     figure("vco_cycles_ten", counted["cycles"], 3)
     figure("correction_pct", counted["correction"], 1)
     figure("power_mw", counted["power"], 2)
-    figure("ten_cycle_cpu_s", ten_cpu, 0)
+    figure("ten_cycle_cpu_s", start.session.cpu, 0)
 
-    print("settling run: behavioural VCO and dividers, every other block on transistors")
+    print("settling run: behavioural VCO and dividers, every other block on transistors, "
+          f"a {STEP * 1e12:.0f} ps step from lock")
     figure("settling_pre_step_drift_ps_per_cycle", abs(result.pre_drift) * 1e12, 4)
-    figure("settling_step_ps", errors[0] * 1e12, 2)
+    figure("settling_step_ps", errors[after][0] * 1e12, 2)
     figure("settling_time_ns", settle_time * 1e9, 1)
     figure("settling_run_ns", (edges[-1] - SETTLE_START) * 1e9, 1)
     figure("residual_ps", loopmeasure.residual_ps(crossings, sampled, result.lock_timing), 3)
     figure("drift_ps_per_cycle", abs(loopmeasure.drift_ps_per_cycle(crossings, sampled)), 4)
     figure("cycles_per_ref", loopmeasure.cycles_per_ref(crossings, sampled), 5)
-    figure("settling_cpu_s", settling_cpu, 0)
+    figure("settling_cpu_s", result.cpu, 0)
+    print(f"step run: the same deck from lock, a {SMALL_STEP * 1e12:.0f} ps step and "
+          f"{COMPARE_EDGES} edges later a {FREQUENCY_STEP / 1e6:.0f} MHz step of the model VCO")
+    figure("step_run_lock_timing_ps", stepped.lock_timing * 1e12, 2)
+    figure("step_run_cpu_s", stepped.cpu, 0)
 
-    before = cpu_seconds()
-    params = model_parameters(bench, tuning)
-    params.save(folder / "model_parameters.json")
-    print("model on the fitted parameters against both runs")
-    figure("model_error_pct", model_error(params, tuning.band, (errors, counted["errors"])), 1)
-    figure("model_cpu_s", cpu_seconds() - before, 0)
+    runs = [Stepped.of(top, result), Stepped.of(top, stepped)]
+    record(folder / "settling.json", tuning, runs)
+    params, fit_cpu = fitting.result()
+    compare(params, tuning.band, tuning.lock_vtune(), runs)
+    figure("model_fit_cpu_s", fit_cpu, 0)
 
 
-def one_run(bench, tuning, detector_fit):
+def one_run(bench, tuning, detector_fit, fitting):
     """The whole loop on transistors, from lock with a timing error until it has settled."""
     folder, header, netlist, top = bench
-    before = cpu_seconds()
     start, columns = whole_loop(bench, tuning, detector_fit.lock_timing)
-    whole_cpu = cpu_seconds() - before
     crossings = loopmeasure.rising_crossings(*columns[top.vco_signal()])
     sampled = top.sampling_edges(columns)
     edges, timing = loopmeasure.timing_series(crossings, sampled)
@@ -1255,35 +1482,41 @@ def one_run(bench, tuning, detector_fit):
     figure("cycles_per_ref", loopmeasure.cycles_per_ref(crossings, sampled), 5)
     figure("whole_run_ns", (edges[-1] - start.first) * 1e9, 1)
     figure("power_mw", power, 2)
-    figure("whole_cpu_s", whole_cpu, 0)
+    figure("whole_cpu_s", start.session.cpu, 0)
 
-    before = cpu_seconds()
-    params = model_parameters(bench, tuning)
-    params.save(folder / "model_parameters.json")
+    # The whole run is one step from lock, the pump enabled at its first edge.
+    params, fit_cpu = fitting.result()
     first = int(np.argmin(np.abs(edges - start.first)))
-    print("model on the fitted parameters against the whole loop")
-    figure("model_error_pct", model_error(params, tuning.band, (timing[first:] - timing[-1],)), 1)
-    figure("model_cpu_s", cpu_seconds() - before, 0)
+    events = [("step", "phase", STEP, edges[first] - T_REF / 2)]
+    compare(params, tuning.band, tuning.lock_vtune(), [Stepped(events, float(timing[-1]), edges, timing - timing[-1])])
+    figure("model_fit_cpu_s", fit_cpu, 0)
 
 
 def main():
+    global PROGRESS
     header, netlist, folder = environment()
+    PROGRESS = folder / "progress.log"
+    PROGRESS.unlink(missing_ok=True)
     try:
         check_nodes(netlist)
         bench = (folder, header, netlist, TopLevel.read(netlist))
+        fitting = ModelFit(header, netlist, folder)
+        progress("tuning: band search and Vtune on the oscillator with its tank loads")
         tuning = tune(bench)
         tune_cpu = cpu_seconds()
+        progress("detector: sampler and pump on the model tank")
         detector_fit = detector(bench, tuning)
         fitted(tuning, detector_fit)
         figure("tuning_cpu_s", tune_cpu, 0)
         figure("detector_cpu_s", cpu_seconds() - tune_cpu, 0)
         if os.environ.get("PINSAMPLER_LOOP", "") == "whole":
-            one_run(bench, tuning, detector_fit)
+            one_run(bench, tuning, detector_fit, fitting)
         else:
-            two_runs(bench, tuning, detector_fit)
+            two_runs(bench, tuning, detector_fit, fitting)
     except (SpiceError, ValueError) as error:
         raise SystemExit(f"loop.py: {error}") from None
     figure("cpu_s", cpu_seconds(), 0)
+    progress("done")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ import numpy as np
 
 WINDOW_CYCLES    = 20
 MIN_START_ERROR  = 5e-12
+MIN_OPEN_ERROR   = 0.05e-12
+MIN_REMOVED      = 0.05
 
 
 # ------------------------------------------------------------------------------
@@ -178,20 +180,52 @@ def correction_pct(start_error, end_error):
     return 100 * (1 - end_error / start_error)
 
 
-def model_error_pct(run_errors, model_errors, start_error):
-    """Largest difference between two timing-error trajectories, in percent of the start error.
+def removed_share(errors, open_loop):
+    """Share of the open-loop error that the loop has taken out at each edge.
 
-    Both trajectories hold the timing error against the lock point at the
-    same reference edges.
+    open_loop is the timing error each edge would show with the loop open:
+    the step itself after a phase step, a ramp after a frequency step.
     """
-    run_errors, model_errors = np.asarray(run_errors, float), np.asarray(model_errors, float)
-    if run_errors.shape != model_errors.shape or run_errors.size == 0:
-        raise ValueError(f"trajectories of {run_errors.size} and {model_errors.size} edges")
-    if not np.all(np.isfinite(model_errors)) or not np.all(np.isfinite(run_errors)):
+    errors, open_loop = np.asarray(errors, float), np.asarray(open_loop, float)
+    if errors.shape != open_loop.shape or errors.size == 0:
+        raise ValueError(f"{errors.size} timing errors against {open_loop.size} open-loop errors")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(open_loop)):
         raise ValueError("a trajectory holds a non-finite timing error")
-    if abs(start_error) < MIN_START_ERROR:
-        raise ValueError(f"start error {1e12 * start_error:.2f} ps is too small to compare")
-    return 100 * np.max(np.abs(model_errors - run_errors)) / abs(start_error)
+    if np.min(np.abs(open_loop)) < MIN_OPEN_ERROR:
+        raise ValueError(f"open-loop error {1e12 * np.min(np.abs(open_loop)):.3f} ps is too small to compare")
+    return 1 - errors / open_loop
+
+
+def model_error_pct(run_errors, model_errors, open_loop):
+    """Model against a run over the edges after a step, in percent.
+
+    The largest difference between the two timing errors is given in
+    percent of what the run has taken out of the open-loop error by its last
+    edge, so that a loop of 0.7 times the gain reads about 30 % over a window
+    in which it is still correcting.
+    """
+    run_share = removed_share(run_errors, open_loop)
+    model_errors = np.asarray(model_errors, float)
+    if model_errors.shape != run_share.shape:
+        raise ValueError(f"trajectories of {run_share.size} and {model_errors.size} edges")
+    if not np.all(np.isfinite(model_errors)):
+        raise ValueError("a trajectory holds a non-finite timing error")
+    if abs(run_share[-1]) < MIN_REMOVED:
+        raise ValueError(f"the run took out {100 * run_share[-1]:.1f} % of the step, too little to compare")
+    removed = abs(float(open_loop[-1]) - float(run_errors[-1]))
+    return 100 * float(np.max(np.abs(model_errors - np.asarray(run_errors, float)))) / removed
+
+
+def lock_error_pct(model_lock, run_lock, period):
+    """Distance between two lock timings, wrapped, in percent of a quarter VCO period.
+
+    A quarter period separates the stable lock point from the detector's
+    peak, so a model whose lock sits on the run's unstable point reads 200 %.
+    """
+    if not period > 0 or not np.isfinite(model_lock) or not np.isfinite(run_lock):
+        raise ValueError("lock timings and the period must be finite, the period positive")
+    offset = np.remainder(model_lock - run_lock + period / 2, period) - period / 2
+    return 100 * abs(float(offset)) / (period / 4)
 
 
 def detector_zero(timing, charge, period):

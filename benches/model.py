@@ -14,16 +14,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 
-from measure import AFTER, LIMIT  # noqa: E402
+from measure import AFTER, LIMIT, WAKE  # noqa: E402
 from model import noise  # noqa: E402
 from model.fit import SimulationError, fit_corner  # noqa: E402
 from model.linear import loop_margins, worst  # noqa: E402
-from model.loop import N_DIVIDE  # noqa: E402
+from model.loop import N_DIVIDE, Controls, Loop  # noqa: E402
 from model.noise_decks import measure_noise, pump_transconductance  # noqa: E402
 
-HARNESS = ROOT / "tb" / "run.py"
-F_LOCK  = 400e6
-FREFS   = (392e6, 404e6, 408e6)
+HARNESS  = ROOT / "tb" / "run.py"
+RECORDED = ROOT / "tests" / "cases"
+F_LOCK   = 400e6
+FREFS    = (392e6, 404e6, 408e6)
 
 
 # ------------------------------------------------------------------------------
@@ -64,6 +65,39 @@ def longest(times, run_s):
     if not times:
         raise SimulationError("no settling time")
     return max(run_s * 1e6 if value is None else value for value in times)
+
+
+def wake_rows(result):
+    """(phase, relock time in us or None) of every wake of the relock case."""
+    rows = result.get("wakes") if isinstance(result, dict) else None
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, dict) for row in rows):
+        raise SimulationError("the logic harness gave no wakes")
+    wakes = []
+    for row in rows:
+        phase = row.get("phase")
+        if isinstance(phase, bool) or not isinstance(phase, (int, float)) or not 0 <= phase < 1:
+            raise SimulationError(f"unreadable wake {row!r}")
+        wakes.append((float(phase), figure(row, "relock_us")))
+    return wakes
+
+
+def worst_wake(wakes, run_s):
+    """Worst and best relock time in us and the phase of the worst, an unsettled wake counting as run_s."""
+    if not wakes:
+        raise SimulationError("no wake")
+    times = [(run_s * 1e6 if value is None else value, phase) for phase, value in wakes]
+    worst_time, worst_phase = max(times)
+    return worst_time, min(time for time, _ in times), worst_phase
+
+
+def enable_step(params, band, vtune, span=100e-9):
+    """Largest Vtune excursion in mV over span after the sampler pump is enabled with no tank signal."""
+    loop = Loop(params, F_LOCK, vtune_v=vtune)
+    controls = Controls(band=band, bias_en=True, sspd_en=True)
+    excursion = 0.0
+    for _ in range(round(span * F_LOCK)):
+        excursion = max(excursion, abs(loop.cycle(controls).vtune - vtune))
+    return 1e3 * excursion
 
 
 def band_rows(result):
@@ -169,15 +203,17 @@ def main():
     starts = [relock_run] + band_rows(bands_run)
     colds = [figure(start, "cold_lock_us") for start in starts]
     points = [operating_point(start) for start in starts]
-    relock = figure(relock_run, "relock_us")
+    wakes = wake_rows(relock_run)
 
     cold = longest(colds, LIMIT + AFTER)
     if None in colds:
         print(f"note: {colds.count(None)} of {len(colds)} cold starts did not settle within 5 ps, "
               f"so cold_lock_us is the length of the run")
-    if relock is None:
-        print("note: the relock run did not settle within 5 ps, so relock_us is the length of the run")
-    relock = longest([relock], AFTER)
+    unsettled = [phase for phase, value in wakes if value is None]
+    if unsettled:
+        print(f"note: {len(unsettled)} of {len(wakes)} wakes did not settle within 5 ps, so they count as "
+              f"the length of the wake run ({WAKE * 1e6:.1f} us)")
+    relock, relock_best, relock_phase = worst_wake(wakes, WAKE)
 
     rows, unlocked = [], []
     for (fref, band, vtune, locked), start in zip(points, colds):
@@ -199,6 +235,14 @@ def main():
     source = f"model fitted at {corner}, {temp} C, with the RTL"
     print(f"cold_lock_us = {cold:.3f}")
     print(f"relock_us = {relock:.3f}")
+    print(f"relock_best_us = {relock_best:.3f}")
+    band, vtune = points[0][1], points[0][2]
+    print(f"note: the model moves Vtune by {enable_step(params, band, vtune):.2f} mV in 100 ns after the sampler "
+          f"pump is enabled with no tank signal, as its offset current rises through its poles, in band {band} "
+          f"at {vtune:.3f} V (the pump_enable bench gives the circuit's step at 0.6 V)")
+    print(f"note: relock_us is the worst of {len(wakes)} wake phases spread over one VCO cycle at the first "
+          f"sample, the worst at {relock_phase:.4f} cycles from the stable lock point (0.5 is the detector's "
+          f"unstable point)")
     if unlocked:
         print("note: bw_min_mhz, bw_max_mhz, pm_min_deg not printed, the loop did not lock at "
               + ", ".join(f"{fref / 1e6:.1f}" for fref in unlocked) + " MHz")
@@ -207,8 +251,8 @@ def main():
         print(f"bw_min_mhz = {low.bandwidth_hz / 1e6:.3f}")
         print(f"bw_max_mhz = {high.bandwidth_hz / 1e6:.3f}")
         print(f"pm_min_deg = {margin.phase_margin_deg:.2f}")
-    print(f"source: cold_lock_us (worst of {len(colds)} reference frequencies), relock_us (400 MHz) "
-          f"from the {source}")
+    print(f"source: cold_lock_us (worst of {len(colds)} reference frequencies), relock_us and relock_best_us "
+          f"(400 MHz, {len(wakes)} wakes after one standby) from the {source}")
     print(f"source: bw_min_mhz, bw_max_mhz, pm_min_deg from the linear loop of the {source}, "
           f"over {len(starts)} reference frequencies from {min(FREFS) / 1e6:.0f} to {max(FREFS) / 1e6:.0f} MHz, "
           f"each in the band and at the Vtune where the RTL settled it")
@@ -221,7 +265,23 @@ def main():
             jitter_estimate(header, netlist, folder, params, lock_row, source)
         except (SimulationError, ValueError) as error:
             print(f"note: jitter_ps not printed, the noise estimate failed: {error}")
+    held_to_recorded_run(params, corner, float(temp))
     print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+def held_to_recorded_run(params, corner, temp):
+    """This fit against the loop bench's settling run recorded at the same corner and temperature."""
+    import loop as bench
+
+    path = RECORDED / f"settling_{corner}.json"
+    if not path.exists() or abs(json.loads(path.read_text()).get("temp_c", -300) - temp) > 0.5:
+        print(f"note: no recorded settling run at {corner}, {temp:g} C, so recorded_error_pct is not printed")
+        return
+    found = bench.held_to_record(params, path)
+    print(f"recorded: {', '.join(f'{name} {value:.1f} %' for name, value in found.items())}")
+    print(f"recorded_error_pct = {max(found.values()):.1f}")
+    print(f"source: recorded_error_pct holds this fit to the settling run in {path.relative_to(ROOT)}, "
+          f"the loop bench's model check without its transistor runs")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 set -uo pipefail
 status=0
 mkdir -p build
+start=$(date +%s)
 
 # The configurations run side by side, because the short ones (the drawn
 # cells) would otherwise wait for the long models run. Each log is printed
@@ -17,6 +18,12 @@ for config in signoff/*.toml; do
 done
 wait
 
+# times must run in this shell, not in a pipe or substitution, to count the children
+times > build/signoff.times
+cpu=$(awk 'NR == 2 {
+    split($1, user, /[ms]/); split($2, system, /[ms]/)
+    printf "%.1f", (user[1] * 60 + user[2] + system[1] * 60 + system[2]) / 60 }' build/signoff.times)
+
 # verdicts
 for config in "${configs[@]}"; do
     log="build/$(basename "$config" .toml).signoff.log"
@@ -27,6 +34,9 @@ for config in "${configs[@]}"; do
         *) echo "$config: $verdict"; status=1 ;;
     esac
 done
+
+echo
+echo "sign-off: $cpu CPU min, $(( ($(date +%s) - start) / 60 )) min wall on $(nproc) cores"
 
 # open items
 echo

@@ -343,7 +343,7 @@ The table gives the figures against their limits.
      - flow
      - routed
    * - logic setup and hold slack at slow and at fast (ns)
-     - 3.614, 0.142 and 4.325, 0.101
+     - 3.201, 0.159 and 4.134, 0.096
      -
      -
      - at least 0
@@ -506,7 +506,7 @@ The power of each block at tt is given below, read from the block's own supply s
      -
    * - control logic (estimate)
      - 1.2 V
-     - 3.07 (fast), 2.02 (slow)
+     - 3.39 (fast), 2.21 (slow)
      - 0.5
      - flow
 
@@ -577,12 +577,17 @@ The runs at 105 C of tt and fast give 0.0873 and 0.0968 ps. Slow is the worst co
 5. Lock and relock behaviour
 ============================
 
-The loop bench runs two shorter runs at each corner in place of the whole transistor loop, which took 45 CPU minutes at tt. Both start from a band search and a Vtune found by secant steps on the oscillator with its real loads, and from an operating point solved with Vtune and the filter's zero node held by .ic and the dividers in reset, without uic.
+The loop bench runs shorter runs at each corner in place of the whole transistor loop, which took 45 CPU minutes at tt. They start from a band search and a Vtune found by secant steps on the oscillator with its real loads, and from an operating point solved with Vtune and the filter's zero node held by .ic and the dividers in reset, without uic.
 
-* The settling run keeps every block on transistors except the oscillator and the dividers, which are behavioural models fitted to the bench's own short transistor runs at that corner. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift and the cycle count.
-* The ten-cycle run holds every block on transistors and starts in lock with a 30 ps timing error. It counts the VCO cycles over ten reference cycles and the share of the error that the loop has removed, and gives the power of both supplies over those cycles.
+* The ten-cycle run holds every block on transistors and starts in lock with a 30 ps timing error. Its first reference period, with the sampler pump still off, is the probe of the top level. The run then counts the VCO cycles over ten reference cycles and the share of the error that the loop has removed, and gives the power of both supplies over those cycles.
+* The settling run keeps every block on transistors except the oscillator and the dividers. The oscillator is a phase-domain model behind the tank's capacitance, with the bench's own tuning curve, offset, swing and common mode refitted on the probe. The CML dividers follow the VCO phase with the edges and levels of the probe, and the TSPC stages are Johnson counters with the delays of their own short run, the divide-by-6 stage clocked by its CML pair through the delay of cml2cmos and itself. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift and the cycle count.
+* The step run is the same deck. Once it has settled it steps the reference by 5 ps, inside the detector's linear range, and 10 edges later the model VCO by 5 MHz.
 
-The loop model is fitted to the same corner and run from the same phase step, and its timing error is compared with both runs (model_error_pct). At tt the bench picked band 6 with Vtune at 0.387 V in lock, its settling run took 1111 CPU seconds, and the whole bench 1999. At slow it picked band 2 at 0.397 V and took 1889 CPU seconds in all, and at fast band 11 at 0.382 V and 2965 CPU seconds, 1919 of them in a settling run of 328 ns. These figures come from the clean-clone sign-off run of commit c2ca55a, with the extracted sampler.
+The settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side. The model is fitted by model.fit, the decks and code of the model bench, at the bench's corner, so that the model check covers the fit that makes the model rows. The model runs through each step from lock with the run's first error and meets every later event as the run did. Over the 10 edges after each step, the largest difference between the model's and the run's timing error, each taken from its own error just ahead of the step, is given in percent of what the run has taken out of the open-loop error by the last edge. The distance between the model's lock timing and the run's is given in percent of a quarter VCO period, the distance from the lock point to the detector's peak. model_error_pct is the worst of the four. A loop of 0.7 or 1.3 times the gain reads 25 to 31 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py), and the lock timings of the two, the timing of the sampling edge against the VCO's rising crossing, are printed.
+
+The table below gives the loop bench's runs `signoff sim signoff/pinsampler.toml loop --corner C` of this design, with the extracted sampler and the other blocks as schematics. Their model figures are those of the model fit with the phase slide of 1/32 (design notes 8.9).
+
+LOOP_TABLE
 
 The figure below shows the lock transient of the tt settling run and the ten-cycle run of that loop bench run (doc/plots/plot_lock.py on their traces).
 
@@ -590,9 +595,43 @@ The figure below shows the lock transient of the tt settling run and the ten-cyc
 
 The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematic sampler before it was drawn, with the loop bench as it was before its top-level decks stepped gmin, which gives the same operating point at tt within 1e-16 V) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %. The run took 2721 CPU seconds. The whole loop has not been run with the drawn sampler, and the whole runs at slow and fast (`make loop-corners`) were started on the schematic sampler but had not finished, so the whole loop is measured at tt on the schematic sampler only.
 
-Cold lock, relock, bandwidth and phase margin come from the loop model of section 7 driven by the RTL of section 6. Cold lock is taken from the release of rst_n, with the band at mid-code and Vtune preset, until the timing error stays within 5 ps, at 392, 404 and 408 MHz and in the relock case at 400 MHz. Relock follows 100 us of standby at 105 C, with Vtune drooping by the fitted leakage.
+Cold lock, relock, bandwidth and phase margin come from the loop model of section 7 driven by the RTL of section 6. Cold lock is taken from the release of rst_n, with the band at mid-code and Vtune preset, until the timing error stays within 5 ps, at 392, 404 and 408 MHz and in the relock case at 400 MHz.
 
-The figure below shows the relock case of the model bench at tt and 105 C in the clean-clone sign-off run of commit c2ca55a (doc/plots/plot_relock.py on its relock.csv and relock.json). After release the band search holds Vtune at the preset level while it counts, the helper then pulls the VCO to 24 fref, and the detector takes over at handover and settles the timing within 5 ps 13.13 us after release. Standby then holds the band and lets Vtune droop for 100 us while the VCO runs free, so the sampler finds it at an arbitrary phase on wake, 45 ps from its lock point here. The loop pulls the phase back with a dip of Vtune and is within 5 ps 0.273 us after wake.
+Standby stops the VCO, because the sequencer drops vco_en in STANDBY, and keeps the band while Vtune droops on the filter by the fitted leakage. WAKE enables the VCO again, holds the dividers in reset for 7 clk_ref4 cycles and enables the sampler pump from the eighth. The VCO builds up from noise within 3 ns and runs within 40 ppm of its settled frequency once it has (section 7.3), so the sampler first finds it at an arbitrary phase. The relock case therefore runs 100 us of standby at 105 C once and wakes 16 times from the loop as that standby left it, with the VCO phase at the first sample stepped in sixteenths of a cycle from the stable lock point, so that the detector's unstable point, half a cycle away, is among them. Each wake runs for 1.5 us, relock is the time from the release of standby until the timing error stays within 5 ps, and relock_us is the worst of the 16.
+
+The table below gives the relock case of the model bench runs `signoff sim signoff/pinsampler.toml model --corner C` at tt, slow and fast (model, on the extracted sampler and the other blocks as schematics), each at the corner's own temperature and at 105 C. The wake phase is the VCO phase at the first sample, in cycles from the stable lock point. The slow corner's own temperature is 105 C, so its row stands for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - relock_us, worst of 16 (us)
+     - best (us)
+     - wake phase of the worst (cycles)
+   * - tt 27 C
+     - 0.352
+     - 0.100
+     - 0.5
+   * - tt 105 C
+     - 0.305
+     - 0.100
+     - 0.5
+   * - slow 105 C
+     - 0.398
+     - 0.100
+     - 0.5
+   * - fast -40 C
+     - 0.360
+     - 0.100
+     - 0.5
+   * - fast 105 C
+     - 0.345
+     - 0.100
+     - 0.5
+
+Every worst case is the wake on the detector's unstable point, where the pump current is near zero and the loop must first drift off the point before it pulls the phase in. A wake on the lock point is within 5 ps from its first sample, about 0.1 us after the release of standby, when WAKE enables the sampler pump.
+
+The figure below shows the relock case of the model bench at tt and 105 C in the clean-clone sign-off run of commit c2ca55a (doc/plots/plot_relock.py on its relock.csv and relock.json), before the wakes were stepped. After release the band search holds Vtune at the preset level while it counts, the helper then pulls the VCO to 24 fref, and the detector takes over at handover and settles the timing within 5 ps 13.13 us after release. Standby then keeps the band, stops the VCO and lets Vtune droop for 100 us. That model restarted the VCO at once, at full amplitude and at a phase drawn from its seed, which the sampler found 45 ps from its lock point. The loop pulls the phase back with a dip of Vtune and is within 5 ps 0.273 us after wake. The relock case now writes its trace up to the end of the wake on the lock point.
 
 .. image:: plots/relock.png
 
@@ -637,7 +676,7 @@ The sequencer moves through the states below. Times are at fref = 400 MHz, so on
    * - 5
      - LOCKED
      - sampler pump on, helper off, drivers on
-     - a loss of lock or a vtmon trip returns to FLL
+     - a loss of lock or a vtmon trip returns to FLL, and the third before lock has held for 4096 cycles (40.96 us) goes to PRESET or FAIL
    * - 6
      - STANDBY
      - everything off except the kept band; Vtune droops on the filter
@@ -649,13 +688,17 @@ The sequencer moves through the states below. Times are at fref = 400 MHz, so on
    * - 8
      - FAIL
      - everything off, cal_fail set
-     - enable is cleared
+     - enable is cleared (standby is ignored)
 
 The enables are decoded from the next state and registered, so the helper pump and the sampler pump change on the same clk_ref4 edge and never run together.
 
 The band search is binary from code 1000. Each trial bit waits 16 cycles for the VCO and counts feedback edges over a 256-cycle window. The VCO is fast enough when the count is at least 1020 of the 1024 expected at exactly 24 fref, and code 0 is the highest band, so a fast trial keeps its bit set. The rule at 1020 rather than 1024 centres Vtune near 0.6 V in the chosen band.
 
 In FLL, vtmon is read 50 cycles after entry. A trip moves the band one code toward the target, at most twice. A third step, a step past an end code or 800 cycles in FLL and HANDOVER together send the sequence back through PRESET and SEARCH once more, and only a second failure sets cal_fail. A loss of lock raised by vtmon in LOCKED also steps the band. A wake from standby goes to WAKE only when the kept band had reached lock, and to PRESET otherwise.
+
+Each loss of lock or vtmon trip in LOCKED is counted, and the third is treated as a failure, so it starts the second search or sets cal_fail. The count clears once locked has been held for 4096 cycles (LOSS_WINDOW in rtl/sequencer.sv, with MAX_LOSSES at 2). That is about ten times the 3.7 us of a relock from FLL, and a step of the reference across the whole range costs a single loss. The mark of the second search is cleared by the same held lock rather than by the assertion of locked, so a loop that keeps losing lock ends in FAIL.
+
+Standby has no effect in FAIL, so cal_fail stays set until rst_n is asserted or enable is written to 0 in CONTROL. Writing enable back to 1 starts the sequence again from PRESET.
 
 6.2 Counting and lock detection
 -------------------------------
@@ -739,12 +782,12 @@ The register map is given below. Unused addresses and bits read 0.
      - w1c
      - 0
 
-With override set the search is skipped and manual_band is used, and a vtmon trip goes straight to FAIL.
+With override set the search is skipped and manual_band is used, and a vtmon trip or a third loss of lock goes straight to FAIL.
 
 6.5 Implementation
 ------------------
 
-The logic is synthesised and laid out by the kit's stock OpenROAD flow (flow/run.sh with flow/config.mk) on the IHP SG13G2 standard cells. It is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run, with a 5 % early and late derate, clk_ref4 at 100 MHz and clk_fb4 at its fastest, 102 MHz. The register bus is constrained against pclk, the buffered clk_ref4 brought out of the block, with 30 % of the period for the controller on each side and no hold margin of its own. The two clock domains are asynchronous, and the inputs from the analog blocks are levels caught by two-flop synchronisers, bounded at 5 ns and left without hold checks. The table gives the routed block's figures from the flow bench of the clean-clone sign-off run of commit c2ca55a.
+The logic is synthesised and laid out by the kit's stock OpenROAD flow (flow/run.sh with flow/config.mk) on the IHP SG13G2 standard cells. It is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run, with a 5 % early and late derate, clk_ref4 at 100 MHz and clk_fb4 at its fastest, 102 MHz. The register bus is constrained against pclk, the buffered clk_ref4 brought out of the block, with 30 % of the period for the controller on each side and no hold margin of its own. The two clock domains are asynchronous, and the inputs from the analog blocks are levels caught by two-flop synchronisers, bounded at 5 ns and left without hold checks. The table gives the routed block's figures from the flow bench run `signoff sim signoff/pinsampler.toml flow` of this design.
 
 .. list-table::
    :header-rows: 1
@@ -759,22 +802,22 @@ The logic is synthesised and laid out by the kit's stock OpenROAD flow (flow/run
      - 0
      - 0
    * - setup and hold slack at slow (ns)
-     - 3.614, 0.142
+     - 3.201, 0.159
      - at least 0
    * - setup and hold slack at fast (ns)
-     - 4.325, 0.101
+     - 4.134, 0.096
      - at least 0
    * - standard cells (without fill)
-     - 1481
+     - 1560
      -
    * - cell area, block area (um2)
-     - 24618, 59543 (244 um square)
+     - 26269, 62903 (251 um square)
      -
    * - power at 100 MHz, default activity (mW)
-     - 3.07 at fast, 2.02 at slow
+     - 3.39 at fast, 2.21 at slow
      -
    * - flow run time (CPU s, wall s on two threads)
-     - 574, 411
+     - 717, 466
      -
 
 The flow puts a buffer cell on pclk, and the flow bench fails if pclk is driven by anything else. The power is OpenSTA's estimate with 0.1 transitions per clock period at each input. The figure below shows the routed block (`make flow-plot`, layout/plot.py on the flow's 6_final.gds).
@@ -808,6 +851,12 @@ C2 holds the varactors' share and is a table in Vt. While preset is asserted, th
 The VCO frequency is F(b, Vt), interpolated in a 16 by 49 table (code 0 is the highest band), and φ is its integral. A feedback edge falls every 24 VCO cycles. The first edge after div_rst is released comes after 0 to 24 cycles, drawn from a seeded generator.
 
 The helper is a tri-state pfd. A pulse of width w passes the helper current I_h for w − t_dz only, and any pulse that passes charge sets the sticky fll_flag, which fll_clr clears. In standby only the leakage i_leak(Vt) reaches vtune, so Vtune droops at about i_leak / (C1 + C2).
+
+The VCO stops while vco_en is low. After vco_en rises it stays silent, with no phase, no feedback edges and v_h = v_os, until its envelope e(t) first gives the detector a lock point at the amplitude a(b, Vt) · e(t). From then on v_h carries the factor e(t), and the frequency is
+
+    F(b, Vt) · (1 + ε_r · exp(−t / τ_th))
+
+with t taken from the rise of vco_en, ε_r the restart error and τ_th the thermal time constant of the tail npn. e(t) and ε_r come from the restart run of the fit (section 7.3).
 
 The open-loop gain at an operating point is
 
@@ -942,6 +991,59 @@ The bandwidth rows are judged at each corner's own temperature. Note that tt and
 
 The model's jitter estimate is described in section 4.2. The loop follows a moving reference up to about K_pd Kvco / (C1 + C2), 35 MHz/us at the VCO at tt, and slips cycles above it.
 
+7.3 VCO restart
+---------------
+
+The fit measures the restart of the VCO in a run of its tuning deck (the VCO with the switching sampler, the first divider and the tank wires, fed by the running bias block) at the tuning point of the swept band next to lock. The operating point is solved with vco_en low, vco_en then rises in 50 ps, and the tank starts from a kick of 0.1 mV a side, about its thermal noise. The run lasts one reference period longer than a tuning run (4.15 ns at the 3 ps step), so that its frequency window from 3.35 to 4.15 ns sits at the same phase of the reference as the tuning run's. The tank envelope is the amplitude of each cycle relative to its mean in that window, and the restart error is the window's frequency against the tuning run's.
+
+The error then decays with the thermal time constant of the VCO's tail npn (npn13G2 with Nx = 8), 5.4 ns from the rth and cth of the kit's model card. A 20 ns run of the same deck in band 7 at 0.6 V (tt and 105 C, extracted sampler), read over whole reference periods, fell from +47 ppm at 3.75 ns to within 11 ppm of the tuning run from 8.75 ns on, at about 4.5 ns a time constant, and confirms the decay. A full microsecond of the deck would cost over an hour of CPU, so the errors at 100 ns and 1 us follow from the decay and are not simulated.
+
+The table below gives the restart figures of the model bench runs of section 5 (`signoff sim signoff/pinsampler.toml model --corner C`, model). The window reads the frequency to about 5 ppm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - band, Vtune (V)
+     - tank at 90 % (ns)
+     - error at 3.75 ns (ppm)
+     - error at 100 ns (ppm)
+     - error at 1 us (ppm)
+   * - tt 27 C
+     - 7, 0.6
+     - 2.54
+     - +4.3
+     - below 1e-6
+     - below 1e-6
+   * - tt 105 C
+     - 7, 0.8
+     - 2.32
+     - +13.7
+     - below 1e-6
+     - below 1e-6
+   * - slow 105 C
+     - 3, 0.8
+     - 2.74
+     - -8.3
+     - below 1e-6
+     - below 1e-6
+   * - fast -40 C
+     - 12, 0.6
+     - 2.43
+     - +37.7
+     - below 1e-6
+     - below 1e-6
+   * - fast 105 C
+     - 12, 0.8
+     - 1.90
+     - +24.6
+     - below 1e-6
+     - below 1e-6
+
+The tank builds up within 3 ns at every corner, long before WAKE enables the sampler pump seven clk_ref4 cycles (70 ns) after the VCO, and the restart error has decayed by then, so the sampler finds a settled VCO at an arbitrary phase. The model holds the VCO silent until its envelope first gives the detector a lock point, which in these runs is 1.2 to 2.0 ns after enable.
+
+The model gives the sampler pump's enable as the pump's fitted current at zero input rising through its two poles. With no tank signal this moves Vtune by 3.42, 5.72, 3.05, 4.86 and 1.56 mV in 100 ns at the Vtune of lock in the runs of the table, because the fitted cubic carries 0.24 to 0.87 uA at zero input. The pump_enable bench measures 1.88, 2.88 and 2.58 mV at tt, slow and fast in the clean-clone sign-off run of commit c2ca55a. Its step also holds a short dip from the charge that the enable couples into the pump, which the model leaves out.
+
 8. Area and layout
 ==================
 
@@ -959,8 +1061,8 @@ Two parts are laid out. The sampler and pump (sspd) is drawn by layout/sspd.py f
      - 3730
      - drawn, DRC and LVS clean (signoff/sspd.toml)
    * - control logic
-     - 244 um by 244 um block, 1481 cells
-     - 59543 (24618 of cells)
+     - 251 um by 251 um block, 1560 cells
+     - 62903 (26269 of cells)
      - routed by the OpenROAD flow, no DRC violation
 
 .. image:: plots/sspd_layout.png
@@ -1042,12 +1144,12 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - power_reference_sampler_bias
    * - loop
      - command
-     - the settling run and the ten-cycle run of section 5, and the model against both
+     - the ten-cycle, settling and step runs of section 5 side by side, and the model of model.fit against the settling and step runs
      - lock_typical, lock_corners, lock_count, lock_drift, ten_cycle_count, ten_cycle_correction, model_agreement, power
    * - model
      - command
-     - the fit of section 7 at the corner, the RTL on the model from reset, the linear loop, and the noise estimate of section 4.2
-     - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin, jitter, jitter_stretch
+     - the fit of section 7 at the corner, the RTL on the model from reset, the linear loop, the noise estimate of section 4.2, and at tt the fit held to the loop bench's stepped runs recorded at tt (tests/cases/settling_tt.json)
+     - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin, jitter, jitter_stretch, model_agreement_recorded, cold_lock_typical
    * - spur
      - command
      - vcocore with the coil, the switching sspd and its dummy, refbuf through 50 ohm, loopfilter, bias and the cml_div2 load, as a closed sub-sampling loop started near lock; sidebands at fref from the tank's zero crossings, and Vtune ripple through the measured Kvco
@@ -1058,16 +1160,16 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - flow_violations, flow_electrical, setup_slow, hold_slow, setup_fast, hold_fast
    * - logic
      - command
-     - 16 cocotb cases of the RTL on Icarus around the nominal model, and a reset test
+     - 18 cocotb cases of the RTL on Icarus around the nominal model, and a reset test
      - logic_bench, logic_search_fails, logic_reset
    * - sspd_kick (signoff/sspd.toml)
      - deck
      - the sspd alone on a 0.3 V tank at 24 fref, locked by its mean pump current, clocked through 50 ohm with 30 ps edges; charge into the tank at each clock edge and the tank load in each phase
      - tank_kick, load_change
 
-The logic bench runs the RTL under cocotb on Icarus around the loop model with its typical parameters (model/nominal.json, written by the fit). Its cases are cold lock at 392, 400 and 408 MHz, relock, standby during SEARCH, a reference beyond reach on each side, an FLL time-out, a stopped reference, a vtmon loss, a reference step across the range, a band step, handover, the Gray crossing with the low bits delayed against the upper bits, a sweep of the feedback offset in lock and the register bus. The reset test checks that no output is unknown after reset.
+The logic bench runs the RTL under cocotb on Icarus around the loop model with its typical parameters (model/nominal.json, written by the fit). Its cases are cold lock at 392, 400 and 408 MHz, relock, standby during SEARCH, a reference beyond reach on each side, an FLL time-out, standby pulses in FAIL and a restart, a stopped reference, a vtmon loss, a band step, a reference step across the range, repeated losses of lock from a slipping feedback count, handover, the Gray crossing with the low bits delayed against the upper bits, a sweep of the feedback offset in lock and the register bus. The reset test checks that no output is unknown after reset.
 
-The planted faults are patches that the sign-off applies to a copy of the tree. Each must fail its row.
+The planted faults are patches that the sign-off applies to a copy of the tree. Each must fail its row. A fault reruns its row's bench at every corner of the row, so each circuit fault fails a row that repeats its own at tt alone (deadzone_up_typical, cold_lock_typical, reference_spur_typical). The fit slip fails the model bench's fit held to the recorded stepped runs, not model_agreement itself, whose fault would rerun the loop bench at three corners, and it stands on the pending list so.
 
 .. list-table::
    :header-rows: 1
@@ -1077,21 +1179,24 @@ The planted faults are patches that the sign-off applies to a copy of the tree. 
      - Row it must fail
    * - no_deadzone_delay
      - the dead-zone gates tied to the undelayed pfd pulses
-     - deadzone_up
+     - deadzone_up_typical
    * - band_search
      - the band search's comparison inverted
      - logic_bench
    * - pump_mirror
      - the sink mirror of the sampler pump at twice its width, in the schematic and the layout alike, which removes the lock point
-     - cold_lock
+     - cold_lock_typical
    * - hold_cap_net (signoff/sspd.toml)
      - the top plate of the hold capacitor CHP wired to the dummy's hold node in the layout
      - LVS
    * - spur_load_modulation
      - 40 fF switched onto one tank side by ck_ref in the track phase of the spur bench
-     - reference_spur
+     - reference_spur_typical
+   * - fit_slip
+     - the sampler fit of model.fit reading the tank from one side, which doubles the fitted loop gain
+     - model_agreement_recorded
 
-The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the spur measure (a phase-modulated tone of index 0.01 rad, which must read -46.02 dBc, amplitude and phase modulation with either sideband the larger, Vtune ripple through a known Kvco, and missing, short, NaN or garbled input, which must fail), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input), the noise estimate (a white phase-noise floor with a known integral, a 1/f^2 slope, the ISF of a sinusoidal tank with its amplitude recovery, the closed-loop shaping of a known loop, and missing or garbled ngspice output, which must fail), the flow bench's report reading (known slacks at each corner for setup and hold, a known DRC count, and missing, empty or garbled reports, which must fail) and the logic harness.
+The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the model check (the share of a step taken out, in either order of a gain error, a frequency step's ramp, the lock timing wrapped by a VCO period, loops of 0.7 and 1.3 times the gain, held or Kvco, which must read over 20 %, a Kvco of the wrong sign, which must read over 150 %, and a garbled recorded run, which must fail), the spur measure (a phase-modulated tone of index 0.01 rad, which must read -46.02 dBc, amplitude and phase modulation with either sideband the larger, Vtune ripple through a known Kvco, and missing, short, NaN or garbled input, which must fail), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input, the VCO restart on a waveform of known build-up and frequency error, the wake on the lock point and on the unstable point, and the worst of the wakes in either order), the ngspice log judge (a singular matrix recovered past notices, and a transient operating point where holds matter, which must fail), the noise estimate (a white phase-noise floor with a known integral, a 1/f^2 slope, the ISF of a sinusoidal tank with its amplitude recovery, the closed-loop shaping of a known loop, and missing or garbled ngspice output, which must fail), the flow bench's report reading (known slacks at each corner for setup and hold, a known DRC count, and missing, empty or garbled reports, which must fail) and the logic harness.
 
 Every open row and every part not built yet stands in signoff/pending with its reason. Two rows of the project's own stay unmet after three recorded attempts each (signoff/attempts/) and are marked out of reach with their best figures: the thin-oxide stress of the TSPC dividers (tspc_lv_max, 1.453 V at tt) and the sampler's tank kick (tank_kick, 0.551 fC at slow). Every row of the locked specification is met.
 

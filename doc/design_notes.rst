@@ -176,6 +176,21 @@ Each note gives a failure met while the first transistor loop was built, its cau
 8.4 Standby deck of the fit without an operating point at tt and 105 C
    The fit's standby deck (every block on vtune, VCO and pumps off) started from the bias core's solved levels as .nodeset. At tt and 105 C its first Newton start put NaN on a self-heated npn of the VCO core (the deck's only self-heated devices), dynamic gmin, true gmin and source stepping then failed at every point of the deck (without the start levels, at Vtune 1.0 V only), and the model bench gave no relock value there. Without the start levels and with the gmin stepping alone in steps of 3 (the top level's start, note 7.6), the deck solves at tt, slow and fast, at 27 C and at 105 C.
 
+8.5 Relock from one wake phase
+   The relock row came from one wake, whose VCO the model restarted at once, at full amplitude and at its old frequency, at a phase drawn from the seed, while the RTL stops the VCO in standby. That phase fell 45 ps from the lock point at tt and 105 C and gave 0.273 us. The relock case now wakes 16 times from the loop as the 100 us standby left it, with the phase at the first sample stepped over one VCO cycle from the lock point, and relock_us is the worst. At tt and 105 C the wakes took 0.100 to 0.305 us, the worst on the detector's unstable point, and 0.352 us at tt and 27 C against the 0.315 us of the single wake there. The model holds the VCO silent after vco_en until its tank swings enough for a lock point, and runs it off its curve by the measured restart error. A wake that does not settle counts as its whole run of 1.5 us.
+
+8.6 Restart run stopping at a coarser step
+   A restart run at a maximum step of 6 or 10 ps stopped with a time step too small on an npn of the tank or of the first divider as the tank built up. The run keeps the tuning decks' 3 ps step, at about 4 CPU seconds a ns.
+
+8.7 Restart error lost in the window noise
+   With the reference held and the settled frequency fitted as a decay with the card's thermal time constant to windows of 8 cycles over a 6 ns run, the error at enable came out between -840 and +70 ppm, and changed sign when the run was cut short, because a 6 ns run sees too little of the 5.4 ns decay for windows that scatter by 15 ppm. A 20 ns run with the reference running, read over whole reference periods, fell from +47 ppm at 3.75 ns to within 11 ppm from 8.75 ns on (tt, 105 C). The fit now reads one window at the tuning run's phase of the reference, one period later, against the tuning run itself, and carries the error along the thermal decay.
+
+8.8 Model check blind to a gain error
+   The loop bench compared its model with the runs as the largest timing difference in percent of the 30 ps start error, and the model took the settling run's own tuning curve and a parameter set of the bench's own. A model with 0.5 or 1.8 times the Kvco read 11.6 and 18.5 %, and one with Kvco of the wrong sign 1.2 %, all under the 20 % row, because a 30 ps step slews the pump at 104 degrees of VCO phase, and a model that corrects half as fast still ends near the run. The bench now fits the model with model.fit, the model bench's own decks, and compares it with a 5 ps step inside the detector's linear range, the 30 ps step and a 5 MHz step of the VCO, each over 10 edges against what the run has taken out by then, and with the lock timing against a quarter VCO period. A loop of 0.7 or 1.3 times the gain reads 25 to 31 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py).
+
+8.9 Detector gain 20 % high from a fast phase slide
+   Held to the new check, the model fitted at tt corrected the 5 ps step 27 % faster than the transistors (model_error_small_pct 32.7 %), though it followed the 30 ps slew within 2.4 %. The sampler deck of the fit slid the tank phase by an eighth of a VCO period each reference cycle, so the pump, whose slower pole is 4.3 ns, never settled on a phase, and the fit took the lag for static gain (pump slope 111 uS, pump charge fit error 8.0 %). The deck now slides by 1/32 of a period, which gives 81.6 uS, a fit error of 3.5 % and K_pd 5.31 uA/rad against 7.13, and model_error_pct 7.0 % on the same runs at tt. The runs at 1/16 gave 13.4 %.
+
 9. Sampler layout
 =================
 
@@ -256,6 +271,9 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
 11.3 Bus hold against the output clock
    The bus is constrained against pclk with 30 % of the period for the controller and no hold margin of its own, so prdata must change only after pclk has left the block. The flow meets it with delay cells on prdata (hold slack 0.16 ns at fast).
 
+11.4 Third search after repeated losses of lock
+   With a count of losses alone, the third loss of lock started the second search as intended, but the assertion of locked after that search cleared its mark, and three more losses in the repeated_loss case started a third search instead of setting cal_fail. The mark and the count are now cleared only once locked has been held for 4096 clk_ref4 cycles (LOSS_WINDOW).
+
 12. Power bench
 ===============
 
@@ -276,6 +294,12 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
 
 13.2 Sign-off time over an hour
    The clean-clone run of commit c2ca55a took 63 minutes against the 60 aimed at. The loop bench at fast is the longest bench of the sign-off (2965 CPU s), because its settling run takes 1919 CPU s there against 1111 at tt, with the sharper edges of the fitted dividers at fast. The planted faults follow the whole spec phase and add 11.4 minutes, two rounds of benches of about 300 s. It stands on the pending list.
+
+13.3 Settling run after the ten-cycle run
+   The settling run needed the ten-cycle run's tank refit and divider fits, so the loop bench ran the two one after the other, 50 minutes at fast. The CML divider fits and the tank refit now come from the probe of the top level that starts the ten-cycle run, the TSPC stages from their own short run with cml2cmos folded into the divide-by-6 model, and the settling run, a run of the same deck with the small and frequency steps, the rest of the ten-cycle run and the model fit go on side by side.
+
+13.4 Faults rerunning whole benches at three corners
+   The no_deadzone_delay, pump_mirror and spur_load_modulation faults reran their benches at tt, slow and fast, about 50 CPU minutes together. Each now fails a row that repeats its own at tt alone (deadzone_up_typical, cold_lock_typical, reference_spur_typical), one run of its bench.
 
 14. Noise estimate
 ==================

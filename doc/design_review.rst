@@ -231,3 +231,38 @@ The sspd was drawn, checked by DRC and LVS, and its capacitance-only extraction 
      - disturbs handover and wake
      - The enable trunks, which ran beside the pump's mirror nodes db and pg, are moved to the right side of the cell, and grounded trunks take their places. The step is 1.88, 2.88 and 2.58 mV at tt, slow and fast.
      - row pump_enable_step at every corner, met
+
+5. Review of the built design
+=============================
+
+Every row of the specification was met at tt, slow and fast when the built design was reviewed by working cases through its benches, model and logic. The findings G2, G3, G4 and G8 are mended as listed below. G1 (loop gain over temperature), G5 (the VCO's top end with a drawn tank), G6 (quadrature against drawn asymmetry) and G7 (thin-oxide stress in the TSPC dividers) change the plan and stand on the pending list (bandwidth_hot, tspc_lv_max and the items named there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G2
+     - With the model's own functions at tt, band 6 and a 30 ps step, a Kvco of 0.5 times the fitted one read model_error 11.6 %, 1.8 times (17.5 MHz, 51 deg) 18.5 % and a Kvco of the wrong sign 1.2 %, all under the 20 % row. The settling run and the model took one tuning curve, the bench used its own parameter set, and the figure was taken in percent of a start error that the pump slews through.
+     - hides a wrong loop gain
+     - The loop bench fits its model with model.fit, the model bench's decks and code, at its own corner. It compares the model with a 30 ps step, a 5 ps step and a 5 MHz step of the model VCO, each over 10 edges in percent of what the run has taken out by then, and the lock timings in percent of a quarter VCO period. The check found the fit's detector gain 20 % high at tt, from a phase slide too fast for the pump's 4.3 ns pole, and the sampler deck now slides by 1/32 of a period (design notes 8.8, 8.9).
+     - row model_agreement at every corner; tests/test_model_agreement.py (0.7 and 1.3 times the gain, held or Kvco, read over 20 %, a Kvco of the wrong sign 197 %); fault fit_slip on row model_agreement_recorded
+   * - G3
+     - Over 50 wake phases after 1 us of standby the RTL's wake relocked in 0.03 to 0.48 us against 0.315 us printed from one phase, and the model restarted the VCO at once at full amplitude and its old frequency, which the RTL, stopping the VCO in standby, contradicts.
+     - understates relock
+     - relock_us is the worst of 16 wakes over one VCO cycle of phase, the detector's unstable point among them. The model holds the VCO silent until the restart run's tank envelope gives a lock point and runs it off its curve by the measured restart error, which decays with the tail npn's thermal time constant.
+     - rows relock and relock_stretch at 105 C; restart and wake cases of tests/test_model.py
+   * - G4
+     - LOCKED returned to FLL without bound, since each loss reset the step count, and a standby pulse in FAIL cleared cal_fail on leaving standby.
+     - hides a failing loop
+     - A third loss of lock before lock has held for 4096 clk_ref4 cycles starts the second search, and after it sets cal_fail. Standby has no effect in FAIL, and cal_fail holds until rst_n or enable written to 0.
+     - logic bench cases repeated_loss and standby_in_fail
+   * - G8
+     - The sign-off took 45 to 64 minutes on 8 cores and 200 to 280 CPU minutes, so a 2-core machine would need 100 to 140 minutes against CI's 120.
+     - blocks a landing on 2 cores
+     - .ci/run prints its wall time and CPU minutes. The loop bench runs its settling run, its step run, the rest of its ten-cycle run and its model fit side by side. The faults fail rows at tt alone. The target of 180 CPU minutes is not met (pending ci_time).
+     - the times that .ci/run prints; datasheet section 9

@@ -36,7 +36,7 @@ VCO_SETTLE    = 0.85e-9
 VCO_STOP      = 1.65e-9
 VCO_KICKS     = (0.02, 0.035, 0.01)
 VCO_SWING     = 0.01
-SLIDE         = 8
+SLIDE         = 32
 F_TANK        = (N_DIVIDE + 1 / SLIDE) * F_REF
 SETTLE_REFS   = 1
 SAMPLER_STEP  = 5e-12
@@ -87,19 +87,34 @@ def read_wrdata(path, columns=None, complex_values=False):
     return [(data[:, k], data[:, k + 1]) for k in range(0, data.shape[1], 2)]
 
 
-def trouble(text):
+FAILED = re.compile(r"(?im)^.*(\berror\b|aborted|too small|singular matrix|transient op started).*$")
+
+
+def trouble(text, op_fallback=True):
     """The first line of an ngspice log that shows a failed analysis, or None.
 
     A singular matrix met while seeking the operating point is not a failure
-    when the gmin stepping that ngspice starts on it, or is already running,
-    completes, because the point is then solved.
+    when a gmin or source stepping completes after it, ahead of any other
+    failure, because the point is then solved. Notices and device warnings
+    may stand between the two, and ngspice can even print them into one
+    line. A transient op that stands in for a failed operating point drops
+    the .ic holds, so it fails a deck that passes op_fallback=False.
     """
-    for match in re.finditer(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", text):
+    for match in FAILED.finditer(text):
         line = match.group(0)
-        recovered = re.match(r"\s*(Note: Starting dynamic gmin stepping\s*\n)?\s*Note: Dynamic gmin stepping completed",
-                             text[match.end():])
-        if "singular matrix" in line.lower() and line.lstrip().lower().startswith("warning") and recovered:
-            continue
+        lowered = line.lower()
+        if "transient op started" in lowered:
+            if op_fallback:
+                continue
+            return line.strip()
+        if "singular matrix" in lowered and lowered.lstrip().startswith("warning"):
+            rest = text[match.end():]
+            solved = re.search(r"(?i)stepping completed", rest)
+            later = next((other for other in FAILED.finditer(rest)
+                          if "singular matrix" not in other.group(0).lower()
+                          and "transient op started" not in other.group(0).lower()), None)
+            if solved and (later is None or later.start() > solved.start()):
+                continue
         return line.strip()
     return None
 
@@ -814,6 +829,100 @@ def fit_helper(skews, charges, floor=CHARGE_FLOOR):
 
 
 # ------------------------------------------------------------------------------
+# Oscillator restart
+# ------------------------------------------------------------------------------
+
+# The restart run is a tuning run whose VCO is enabled at the start, one
+# reference period longer, so that its frequency window falls at the tuning
+# run's phase of the reference and the two frequencies compare directly. The
+# error decays from there with the tail npn's thermal time constant, as a 20 ns
+# run at tt and 105 C showed (+47 ppm at the window, 4.5 ns a time constant).
+# That run cost 85 CPU seconds, and steps over 3 ps stopped it as the tank
+# built up.
+RESTART_STOP   = T_REF + VCO_STOP
+RESTART_WINDOW = (T_REF + VCO_SETTLE, T_REF + VCO_STOP)
+RESTART_EDGE   = 50e-12
+RESTART_KICK   = 1e-4
+RESTART_BUILT  = 0.9
+RESTART_STRIDE = 8
+
+# npn13G2 self-heating in sg13g2_hbt_mod.lib: cth = 1.6 pF (Nx/4)^0.95 and
+# rth = 3.26 kohm (4/Nx)^0.9, for the VCO's tail device of Nx = 8.
+THERMAL_C      = 1.60e-12
+THERMAL_R      = 3.26e3
+TAIL_NX        = 8
+
+
+def thermal_tau(nx=TAIL_NX):
+    return THERMAL_C * (nx / 4) ** 0.95 * THERMAL_R * (4 / nx) ** 0.9
+
+
+def measure_restart(header, netlist, folder, code, vtune, bias=""):
+    """Tank voltage of the VCO deck from a stopped VCO, with vco_en stepped on at the start.
+
+    The tank starts from a kick of 0.1 mV a side, about its thermal noise.
+    """
+    body = tuning_body(bias, code=code, vtune=vtune)
+    enable = "ib_vco on vdd"
+    if enable not in body:
+        raise SimulationError("the VCO deck has no enable to step")
+    body = body.replace(enable, "ib_vco vco_en vdd", 1)
+    body += f"vvco_en vco_en 0 pwl(0 0 {RESTART_EDGE:.3e} {{vdd}})\n"
+    control = (f"alterparam kick={RESTART_KICK}\nreset\n"
+               f"tran {VCO_STEP:.3e} {RESTART_STOP:.3e} 0 {VCO_STEP:.3e}\n"
+               "wrdata restart.data v(tankp)-v(tankn)")
+    ngspice(folder, "restart", header, netlist, body, control, ["restart.data"])
+    (time, value), = read_wrdata(Path(folder) / "restart.data", 1)
+    if time[-1] < RESTART_STOP * (1 - 1e-6):
+        raise SimulationError(f"restart: the run stops at {time[-1] * 1e9:.3f} ns")
+    return time, value
+
+
+def fit_restart(time, value, f_reference, tau, window=RESTART_WINDOW, step=VCO_STEP, built=RESTART_BUILT):
+    """Envelope, build-up time and frequency error of a VCO enabled at time zero.
+
+    The envelope is the amplitude of each cycle relative to its mean in the
+    window, and the build-up time is where it first reaches built. The
+    frequency in the window, corrected for trap at step where step is given,
+    is compared with f_reference. Returns the envelope's times and values,
+    the error carried back to enable along exp(-t / tau), the build-up time
+    and the window's centre and error.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 100 or not np.all(np.isfinite(np.append(time, value))):
+        raise ValueError("restart waveform missing or not finite")
+    if np.any(np.diff(time) <= 0) or time[-1] < window[1] * (1 - 1e-6):
+        raise ValueError("restart time does not rise to the end of the window")
+    if not (tau > 0 and f_reference > 0):
+        raise ValueError("the thermal time constant and the reference frequency must be positive")
+    rising = crossings(time, value)
+    inside = rising[(rising >= window[0]) & (rising <= window[1])]
+    if inside.size < 6:
+        raise ValueError(f"the VCO does not run in the window ({inside.size} rising crossings)")
+    index = np.searchsorted(time, rising)
+    amplitude = np.array([np.ptp(value[a:b + 1]) / 2 for a, b in zip(index[:-1], index[1:])])
+    centre = (rising[:-1] + rising[1:]) / 2
+    settled = float(np.mean(amplitude[(centre >= window[0]) & (centre <= window[1])]))
+    if settled < VCO_SWING:
+        raise ValueError("the VCO swing dies away after the restart")
+    relative = amplitude / settled
+    up = np.flatnonzero(relative >= built)
+    first = int(up[0])
+
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    if step:
+        frequency = trap_correction(frequency, step)
+    middle = float((inside[0] + inside[-1]) / 2)
+    error = frequency / f_reference - 1
+
+    keep = sorted(set(range(first + 1)) | set(range(first, relative.size, RESTART_STRIDE)) | {relative.size - 1})
+    times = np.concatenate([[0.0], centre[keep]])
+    envelope = np.concatenate([[min(relative[0], relative[keep[0]])], relative[keep]])
+    return (times.tolist(), envelope.tolist(), float(error * math.exp(middle / tau)), float(centre[first]),
+            (middle, float(error)))
+
+
+# ------------------------------------------------------------------------------
 # Whole corner
 # ------------------------------------------------------------------------------
 
@@ -846,6 +955,17 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
     lock_vtune = vtune_for(TUNING_GRID, table[band], N_DIVIDE * F_REF)
     lock_vtune = FLIP_VTUNE if lock_vtune is None else float(np.clip(lock_vtune, 0.2, 1.0))
     amplitude = float(np.interp(lock_vtune, TUNING_GRID, amplitudes[band]))
+
+    # oscillator restart, at the tuning point of the swept band next to lock
+    tau = thermal_tau()
+    _, restart_vtune, restart_hz, _ = min((point for point in results if point[0] == band),
+                                           key=lambda point: abs(point[1] - lock_vtune))
+    restart = fit_restart(*measure_restart(header, netlist, folder, band, restart_vtune, bias), restart_hz, tau)
+    restart_times, envelope, restart_error, build, (middle, measured) = restart
+    late = [restart_error * math.exp(-t / tau) for t in (100e-9, 1e-6)]
+    report(f"restart in band {band} at {restart_vtune:.3f} V: tank at {100 * RESTART_BUILT:.0f} % after "
+           f"{build * 1e9:.2f} ns; frequency error {measured * 1e6:+.1f} ppm at {middle * 1e9:.2f} ns, "
+           f"{late[0] * 1e6:+.4f} ppm at 100 ns, {late[1] * 1e6:+.4f} ppm at 1 us")
 
     # blocks on vtune, coil, preset and vtmon
     leakage, curves = measure_vtune_node(header, netlist, folder)
@@ -890,6 +1010,10 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
         "helper_points": [[float(s), float(q)] for s, q in zip(skews, helper_charges)],
         "sampler_points": [[float(p), float(h)] for p, h in zip(phases, holds)],
         "pump_cubic": list(coefficients),
+        "restart_build_s": build,
+        "restart_window": [middle, measured],
+        "restart_error_100ns": late[0],
+        "restart_error_1us": late[1],
     }
     return Parameters(
         corner=corner, temp_c=temp_c,
@@ -902,7 +1026,9 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
         deadzone_s=deadzone, helper_a=helper_a,
         preset_v=preset_v, preset_ohm=preset_ohm,
         vtmon_low_v=low, vtmon_high_v=high,
-        held_offset_v=offset, vdd_v=vdd, notes=notes)
+        held_offset_v=offset, vdd_v=vdd,
+        restart_time_s=restart_times, restart_amplitude=envelope, restart_error=restart_error,
+        restart_tau_s=tau, notes=notes)
 
 
 def main(argv=None):

@@ -78,6 +78,10 @@ class Parameters:
     amplitude_ref_v:    float = 1.0
     held_offset_v:      float = 0.0
     vdd_v:              float = 1.2
+    restart_time_s:     list = field(default_factory=list)
+    restart_amplitude:  list = field(default_factory=list)
+    restart_error:      float = 0.0
+    restart_tau_s:      float = 0.0
     generated_by:       str = ""
     notes:              dict = field(default_factory=dict)
 
@@ -86,7 +90,7 @@ class Parameters:
         self.tuning_freq_hz = [[float(f) for f in row] for row in self.tuning_freq_hz]
         self.tuning_amplitude_v = [[float(a) for a in row] for row in self.tuning_amplitude_v]
         for name in ("pump_v", "pump_a", "pump_tau_s", "c2_vtune_v", "c2_table_f", "leak_vtune_v",
-                     "leak_table_a"):
+                     "leak_table_a", "restart_time_s", "restart_amplitude"):
             setattr(self, name, [float(x) for x in getattr(self, name)])
         self.check()
         self._grid = np.array(self.tuning_vtune_v)
@@ -121,9 +125,18 @@ class Parameters:
             raise ValueError("leak_vtune_v and leak_table_a must be empty or tables of equal length")
         if np.any(np.diff(self.leak_vtune_v) <= 0) or not np.all(np.isfinite(self.leak_table_a)):
             raise ValueError("leak_vtune_v must rise and leak_table_a must be finite")
+        if len(self.restart_time_s) != len(self.restart_amplitude) or len(self.restart_time_s) == 1:
+            raise ValueError("restart_time_s and restart_amplitude must be empty or tables of equal length")
+        if np.any(np.diff(self.restart_time_s) <= 0) or any(not a >= 0 for a in self.restart_amplitude):
+            raise ValueError("restart_time_s must rise and restart_amplitude must not be negative")
+        if self.restart_amplitude and not self.restart_amplitude[-1] > 0:
+            raise ValueError("restart_amplitude must end above zero")
+        if not self.restart_tau_s >= 0:
+            raise ValueError("restart_tau_s must not be negative")
         numbers = [self.held_gain_v, self.pump_duty, self.r1_ohm, self.c1_f, self.c2_f, self.leak_a,
                    self.deadzone_s, self.helper_a, self.preset_v, self.vtmon_low_v, self.vtmon_high_v,
-                   self.preset_ohm, self.amplitude_ref_v, self.held_offset_v, self.vdd_v]
+                   self.preset_ohm, self.amplitude_ref_v, self.held_offset_v, self.vdd_v,
+                   self.restart_error, self.restart_tau_s]
         if not np.all(np.isfinite(numbers)) or not np.all(np.isfinite(self.pump_a)):
             raise ValueError("a parameter is not a finite number")
         if min(self.r1_ohm, self.c1_f, self.c2_f, self.preset_ohm, self.amplitude_ref_v) <= 0:
@@ -182,6 +195,33 @@ class Parameters:
         if not self.tuning_amplitude_v:
             return 1.0
         return float(np.interp(vtune, self._grid, self._amplitude[band])) / self.amplitude_ref_v
+
+    # --------------------------------------------------------------------------
+    # VCO restart
+    # --------------------------------------------------------------------------
+
+    def envelope(self, since):
+        """Tank amplitude since since seconds after enable, relative to the settled one."""
+        if not self.restart_time_s:
+            return 1.0
+        return float(np.interp(since, self.restart_time_s, self.restart_amplitude))
+
+    def restart_offset(self, since):
+        """Relative frequency error since seconds after enable."""
+        if self.restart_tau_s <= 0:
+            return 0.0
+        return self.restart_error * math.exp(-max(since, 0.0) / self.restart_tau_s)
+
+    def ready_time(self, band, vtune):
+        """Time after enable at which the tank first swings enough for the detector to have a lock point."""
+        if not self.restart_time_s:
+            return 0.0
+        sign = 1.0 if self.kvco(band, vtune) >= 0 else -1.0
+        scale = self.amplitude(band, vtune)
+        for time, relative in zip(self.restart_time_s, self.restart_amplitude):
+            if relative > 0 and self.lock_phases(sign, scale * relative, points=512).size:
+                return float(time)
+        return float(self.restart_time_s[-1])
 
     # --------------------------------------------------------------------------
     # Filter, sampler and pump
@@ -375,10 +415,15 @@ class Loop:
     start of every period. divider_offset is the fixed fraction of a VCO cycle
     at which feedback edges fall, and vco_start_phase the phase at which the
     VCO starts; either is drawn from the seeded generator when left None.
+    wake_phase, when given, sets instead the phase at the first reference edge
+    that the sampler pump sees after a start, in cycles from the stable lock
+    point. After enable the VCO stays silent until its tank swings enough for
+    the detector to have a lock point, then runs off its curve by the decaying
+    restart error.
     """
 
     def __init__(self, params, fref_hz=400e6, vtune_v=None, start_time_s=0.0,
-                 seed=1, divider_offset=None, vco_start_phase=None):
+                 seed=1, divider_offset=None, vco_start_phase=None, wake_phase=None):
         self.params = params
         self.fref = float(fref_hz)
         self.period = 1 / self.fref
@@ -387,6 +432,7 @@ class Loop:
         self.random = np.random.default_rng(seed)
         self.divider_offset = (self.random.uniform() if divider_offset is None else float(divider_offset)) % 1.0
         self.vco_start_phase = vco_start_phase
+        self.wake_phase = wake_phase
 
         vtune = params.preset_v if vtune_v is None else float(vtune_v)
         self.systems = {}
@@ -396,6 +442,9 @@ class Loop:
 
         self.phase = 0.0
         self.vco_running = False
+        self.enabled_at = -math.inf
+        self.aligning = False
+        self.ready = {}
         self.fb_next = None
         self.up_since = None
         self.dn_since = None
@@ -438,6 +487,12 @@ class Loop:
         if key not in self.lock:
             self.lock[key] = self.params.lock_phases(sign, key[1])
         return self.lock[key]
+
+    def ready_time(self, band, vtune):
+        key = (band, round(vtune, 3))
+        if key not in self.ready:
+            self.ready[key] = self.params.ready_time(band, vtune)
+        return self.ready[key]
 
     def timing_error(self, band, vtune, phase):
         """Reference edge minus the nearest stable lock point, in seconds."""
@@ -490,22 +545,38 @@ class Loop:
         if vco_on and not self.vco_running:
             start = self.random.uniform() if self.vco_start_phase is None else self.vco_start_phase
             self.phase = math.floor(self.phase) + start
+            self.enabled_at = t0
+            self.aligning = self.wake_phase is not None
         self.vco_running = vco_on
+        since = t0 - self.enabled_at
+        running = vco_on and since >= self.ready_time(band, self.vtune)
+        offset = p.restart_offset(since + self.period / 2) if running else 0.0
 
         # divider and pfd reset
         if controls.div_rst:
             self.up_since = self.dn_since = None
-        if controls.div_rst or not vco_on:
+        if controls.div_rst or not running:
             self.fb_next = None
         elif self.fb_next is None:
             skip = self.random.uniform(0.0, N_DIVIDE)
             self.fb_next = math.ceil(self.phase + skip - self.divider_offset) + self.divider_offset
 
+        # wake phase
+        # The whole phase history since enable moves by the same shift, which is
+        # the same as a start at another phase, as nothing has been sampled yet.
+        points = self.lock_points(band, self.vtune) if self.aligning else ()
+        if self.aligning and reference and running and pump_on and len(points):
+            shift = (points[0] + self.wake_phase - self.phase) % 1.0
+            self.phase += shift
+            if self.fb_next is not None:
+                self.fb_next += shift
+            self.aligning = False
+
         # sampling
         error = float("nan")
         if reference:
-            if vco_on:
-                scale = p.amplitude(band, self.vtune)
+            if running:
+                scale = p.amplitude(band, self.vtune) * p.envelope(since)
                 self.held_v = p.held_gain_v * scale * math.sin(2 * math.pi * self.phase) + p.held_offset_v
                 error = self.timing_error(band, self.vtune, self.phase)
             else:
@@ -522,7 +593,7 @@ class Loop:
         helper = []
         for _ in range(4):
             edges, phase_end, state_end, charge = self._propagate(
-                t0, t1, band, vco_on, system, (hold_a, track_a, hold_end, leak), helper)
+                t0, t1, band, running, system, (hold_a, track_a, hold_end, leak), helper, offset)
             pulses, up, dn, flag = self._pfd(t0, t1, reference and not controls.div_rst, edges)
             pulses = pulses if helper_on else []
             if _same_pulses(pulses, helper):
@@ -545,18 +616,19 @@ class Loop:
         high = bool(controls.vtmon_en and controls.bias_en and vtune > p.vtmon_high_v)
         return Cycle(t_start=t0, t_end=t1, ref_edge=t0 if reference else None, fb_edges=edges,
                      vt_low=low, vt_high=high, fll_flag=self.flag, vtune=vtune,
-                     vco_hz=float(p.frequency(band, vtune)) if vco_on else 0.0,
+                     vco_hz=float(p.frequency(band, vtune)) * (1 + offset) if running else 0.0,
                      timing_error_s=error, held_v=self.held_v, charge_c=charge)
 
     # --------------------------------------------------------------------------
     # Filter, VCO phase and feedback edges over one period
     # --------------------------------------------------------------------------
 
-    def _propagate(self, t0, t1, band, vco_on, system, pump, helper):
+    def _propagate(self, t0, t1, band, vco_on, system, pump, helper, offset=0.0):
         """State, VCO phase and feedback edges over [t0, t1).
 
         pump is (hold current, track current, end of hold, leakage); helper is
-        a list of (start, end, current) pulses inside the period.
+        a list of (start, end, current) pulses inside the period; offset is the
+        relative frequency error of the VCO.
         """
         p = self.params
         hold_a, track_a, hold_end, leak = pump
@@ -590,7 +662,7 @@ class Loop:
             state_x, state_b, nodes_x, nodes_b = system.propagator(span)
             if vco_on:
                 volts = nodes_x @ state + nodes_b @ b_in
-                coefficients = _MONOMIAL @ p.frequency(band, volts)
+                coefficients = _MONOMIAL @ (p.frequency(band, volts) * (1 + offset))
                 advance = span * float(coefficients @ _INTEGRAL)
                 while fb_next is not None and phase + advance >= fb_next:
                     edges.append(a + span * _solve_phase(coefficients, span, fb_next - phase))

@@ -10,7 +10,9 @@ module sequencer #(
     parameter int FLL_TIMEOUT   = 800,
     parameter int COUNT_SETTLE  = 4,
     parameter int WAKE_LOCK     = 50,
-    parameter int MAX_STEPS     = 2
+    parameter int MAX_STEPS     = 2,
+    parameter int MAX_LOSSES    = 2,
+    parameter int LOSS_WINDOW   = 4096
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -87,6 +89,10 @@ module sequencer #(
     logic [1:0] steps_next;
     logic       retried;
     logic       retried_next;
+    logic [1:0] losses;
+    logic [1:0] losses_next;
+    logic [11:0] held;
+    logic [11:0] held_next;
     logic       band_good;
     logic       band_good_next;
     logic       wake_mode;
@@ -112,6 +118,7 @@ module sequencer #(
         band_next       = band;
         steps_next      = steps;
         retried_next    = retried;
+        losses_next     = losses;
         band_good_next  = band_good;
         wake_mode_next  = wake_mode;
         locked_next     = locked;
@@ -129,7 +136,7 @@ module sequencer #(
             locked_next    = 1'b0;
             cal_fail_next  = 1'b0;
 
-        end else if (standby && state != STANDBY) begin
+        end else if (standby && state != STANDBY && state != FAIL) begin
             state_next  = STANDBY;
             timer_next  = '0;
             locked_next = 1'b0;
@@ -159,6 +166,7 @@ module sequencer #(
                             state_next     = PRESET;
                             band_next      = override ? manual_band : MID_CODE;
                             retried_next   = 1'b0;
+                            losses_next    = '0;
                             band_good_next = 1'b0;
                             cal_fail_next  = 1'b0;
                         end
@@ -218,11 +226,18 @@ module sequencer #(
                         timer_next      = '0;
                         fll_time_next   = '0;
                         steps_next      = '0;
+                        losses_next     = losses + 1'b1;
+                        if (losses == 2'(MAX_LOSSES))
+                            state_next = FAIL;
                     end else if (!locked && (wake_mode ? timer == 7'(WAKE_LOCK - COUNT_SETTLE - 1)
                                                        : lock_steady)) begin
                         locked_next    = 1'b1;
                         band_good_next = 1'b1;
-                        retried_next   = 1'b0;
+                    end else if (locked && held == 12'(LOSS_WINDOW - 1)) begin
+                        // Only a lock held for LOSS_WINDOW cycles clears the losses and
+                        // the second search, so a loop that keeps losing lock ends in FAIL.
+                        losses_next  = '0;
+                        retried_next = 1'b0;
                     end
                 end
 
@@ -265,12 +280,21 @@ module sequencer #(
                     state_next     = PRESET;
                     band_next      = MID_CODE;
                     retried_next   = 1'b1;
+                    losses_next    = '0;
                     research_event = 1'b1;
                 end else begin
                     cal_fail_next = 1'b1;
                 end
             end
         end
+
+        // Lock held without a loss, saturating
+        if (!locked_next)
+            held_next = '0;
+        else if (held == 12'(LOSS_WINDOW - 1))
+            held_next = held;
+        else
+            held_next = held + 1'b1;
     end
 
     // ------------------------------------------------------------------------------
@@ -285,6 +309,8 @@ module sequencer #(
             band         <= MID_CODE;
             steps        <= '0;
             retried      <= 1'b0;
+            losses       <= '0;
+            held         <= '0;
             band_good    <= 1'b0;
             wake_mode    <= 1'b0;
             locked       <= 1'b0;
@@ -297,6 +323,8 @@ module sequencer #(
             band         <= band_next;
             steps        <= steps_next;
             retried      <= retried_next;
+            losses       <= losses_next;
+            held         <= held_next;
             band_good    <= band_good_next;
             wake_mode    <= wake_mode_next;
             locked       <= locked_next;

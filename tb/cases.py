@@ -27,6 +27,7 @@ RULE         = 1020
 WINDOW       = 1024
 SKEWED       = 2000 * PS
 MID_CODE     = 0x8
+LOSS_WINDOW  = 40.96 * US
 
 # Registers and CONTROL bits
 CONTROL      = 0x0
@@ -146,6 +147,29 @@ def flag_free_before(harness, time, periods=256, latency=12):
     return len(window) >= periods - latency - 2 and not any(window)
 
 
+class Slipping:
+    """The Loop with feedback edges dropped on request before they reach the RTL.
+
+    The loop itself keeps its phase, so the RTL sees a count that slipped, as
+    from a glitch in the feedback divider, and the loop relocks at once.
+    """
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.dropped = 0
+
+    def __getattr__(self, name):
+        return getattr(self.loop, name)
+
+    def cycle(self, controls, reference=True):
+        cycle = self.loop.cycle(controls, reference)
+        if self.dropped and cycle.fb_edges:
+            count = min(self.dropped, len(cycle.fb_edges))
+            cycle.fb_edges = cycle.fb_edges[count:]
+            self.dropped -= count
+        return cycle
+
+
 def write_outcome(name, outcome):
     folder = os.environ.get("LOGIC_OUTCOMES")
     if folder:
@@ -219,6 +243,8 @@ async def relock(dut):
     check(int(dut.div_rst.value) and not int(dut.preset.value), "dividers running or Vtune preset")
     check(not locked_now(dut), "locked in standby")
 
+    # wake at the detector's unstable point, the slowest phase to relock from
+    harness.source.wake_phase = 0.5
     dut.standby.value = 0
     standby_end = harness.now()
     await harness.run(4 * US)
@@ -335,6 +361,56 @@ async def fll_timeout(dut):
     check(not harness.rose("sspd_en") and not harness.rose("locked"), "sampler pump or locked on")
     check(harness.state() == FAIL and not int(dut.fll_en.value), "helper still on after the time-out")
     dut._log.info(f"stuck flag: cal_fail {micro(span)} us after FLL entry")
+    check.finish()
+
+
+@cocotb.test()
+async def standby_in_fail(dut):
+    harness = await start(dut, 400e6)
+    bus = Bus(dut)
+    band = expected_band(harness.params, 400e6)[0]
+    await harness.run(100e-9)
+    await on_bus(harness, bus.write(CONTROL, ENABLE | OVERRIDE | band << 4))
+    harness.flag_forced = True
+    failed = await harness.run(15 * US, until=lambda: int(dut.cal_fail.value) == 1)
+    await harness.run(0.5 * US)
+    check = Checks(dut, harness)
+    check(failed and harness.state() == FAIL, "no FAIL on a stuck flag")
+    fail_at = harness.now()
+
+    # Standby pulses on the pin and in CONTROL
+    dut.standby.value = 1
+    await harness.run(1 * US)
+    dut.standby.value = 0
+    await harness.run(2 * US)
+    check(harness.state() == FAIL and int(dut.cal_fail.value), "standby pin pulse cleared FAIL")
+    await on_bus(harness, bus.write(CONTROL, ENABLE | STANDBY_BIT | OVERRIDE | band << 4))
+    await harness.run(1 * US)
+    await on_bus(harness, bus.write(CONTROL, ENABLE | OVERRIDE | band << 4))
+    await harness.run(2 * US)
+    status = await on_bus(harness, bus.read(STATUS))
+    check(status & 0xF == FAIL and status & 0x200, f"STATUS reads {status:#06x} after the standby bit")
+    check(len(harness.rose("cal_fail")) == 1 and not [time for time, value in harness.changes("cal_fail")
+                                                      if not value and time > fail_at],
+          "cal_fail dropped during standby")
+    check(not [time for time in harness.entered(PRESET) if time > fail_at], "PRESET entered from FAIL")
+    check(not harness.rose("vco_en", fail_at), "VCO started from FAIL")
+
+    # Restart through enable
+    harness.flag_forced = None
+    await on_bus(harness, bus.write(CONTROL, MID_CODE << 4))
+    await harness.run(100e-9)
+    check(harness.state() == 0 and not int(dut.cal_fail.value), "enable 0 does not clear cal_fail")
+    await on_bus(harness, bus.write(CONTROL, ENABLE | MID_CODE << 4))
+    restart = harness.now()
+    locked = await harness.run(30 * US, until=lambda: locked_now(dut))
+    await harness.run(1 * US)
+    picked = harness.record.searches[-1] if harness.record.searches else None
+    check(locked and band_matches(picked, harness.params, 400e6), f"no lock after the restart, band {picked}")
+    check(not harness.rose("cal_fail", restart), "cal_fail set again after the restart")
+    check(not harness.record.overlaps, "pumps on together")
+    dut._log.info(f"FAIL held through both standby pulses, locked in band {picked} "
+                  f"{micro(harness.rose('locked', restart)[0] - restart if locked else None)} us after the restart")
     check.finish()
 
 
@@ -469,6 +545,63 @@ async def band_step(dut):
     states = [STATES[state] for time, state in harness.record.states if time > step]
     dut._log.info(f"{fref / 1e6:.2f} MHz: band {band} to {int(dut.band.value)}, Vtune {vtune:.3f} V, "
                   f"states {' '.join(states[:6])}")
+    check.finish()
+
+
+async def slip(harness, dut):
+    """Drop a clk_ref4 cycle of feedback edges once locked is held; the time lock was lost, or None."""
+    locked = await harness.run(30 * US, until=lambda: locked_now(dut))
+    if not locked:
+        return None
+    await harness.run(0.5 * US)
+    harness.source.dropped = 4
+    left = await harness.run(0.5 * US, until=lambda: harness.state() != LOCKED)
+    return harness.now() if left else None
+
+
+@cocotb.test()
+async def repeated_loss(dut):
+    fref = 400e6
+    harness = await start(dut, fref,
+                          source=lambda now: Slipping(Loop(Parameters.nominal(), fref, start_time_s=now)))
+    bus = Bus(dut)
+    check = Checks(dut, harness)
+
+    # Two losses, lock held past the window, two more
+    losses = [await slip(harness, dut) for _ in range(2)]
+    await harness.run(30 * US, until=lambda: locked_now(dut))
+    await harness.run(LOSS_WINDOW + 1 * US)
+    losses += [await slip(harness, dut) for _ in range(2)]
+    check(None not in losses, f"losses at {losses}")
+    check(len(harness.entered(PRESET)) == 1, "search restarted with the count cleared by held lock")
+    events = await on_bus(harness, bus.read(EVENTS))
+    check(events & 0x2 and not events & 0x4, f"EVENTS reads {events:#06x} after four spaced losses")
+
+    # Third loss within the window
+    third = await slip(harness, dut)
+    check(third is not None and harness.state() == PRESET, f"third loss leads to {STATES[harness.state()]}")
+    research = harness.entered(PRESET)[1:]
+    check(research and third is not None and research[0] - third <= 20e-9,
+          f"second search at {research} after the third loss at {third}")
+    events = await on_bus(harness, bus.read(EVENTS))
+    check(events & 0x4, f"EVENTS reads {events:#06x} without the second search")
+
+    # Three more after the second search
+    after = [await slip(harness, dut) for _ in range(3)]
+    picked = harness.record.searches[-1] if len(harness.record.searches) > 1 else None
+    check(band_matches(picked, harness.params, fref), f"second search picked {picked}")
+    check(None not in after[:2], f"losses after the second search at {after}")
+    failed = await harness.run(0.2 * US, until=lambda: int(dut.cal_fail.value) == 1)
+    cal_fail = harness.rose("cal_fail")
+    check(failed and after[2] is not None and cal_fail[0] - after[2] <= 20e-9,
+          f"cal_fail at {cal_fail} after the loss at {after[2]}")
+    await harness.run(1 * US)
+    check(harness.state() == FAIL and not int(dut.sspd_en.value) and not int(dut.fll_en.value),
+          "not in FAIL with the pumps off")
+    check(len(harness.entered(PRESET)) == 2, f"PRESET entered {len(harness.entered(PRESET))} times")
+    check(not harness.record.overlaps, "pumps on together")
+    dut._log.info("losses at " + ", ".join(micro(time) for time in losses + [third] + after)
+                  + f" us, second search in band {picked}")
     check.finish()
 
 

@@ -2,6 +2,7 @@
 # measure.py  cold lock, relock and band choice at one corner
 # ==============================================================================
 
+import copy
 import json
 import os
 import sys
@@ -14,7 +15,7 @@ for folder in (ROOT, ROOT / "tb"):
 
 import cocotb  # noqa: E402
 
-from harness import PS, Harness, settle_time  # noqa: E402
+from harness import PS, STANDBY as ASLEEP, Harness, settle_time  # noqa: E402
 from model.loop import Loop, Parameters  # noqa: E402
 
 US      = 1e-6
@@ -23,6 +24,9 @@ STANDBY = 100 * US
 LIMIT   = 60 * US
 AFTER   = 5 * US
 TRACE_STRIDE = 50
+PHASES  = 16
+WAKE    = 1.5 * US
+REENTER = 0.1 * US
 
 
 def micro(seconds):
@@ -84,18 +88,41 @@ async def measure(dut):
         result.update(summary(harness, frefs[0], cold))
         dut.standby.value = 1
         await harness.run(STANDBY)
-        dut.standby.value = 0
-        end = harness.now()
-        await harness.run(AFTER)
+
+        # Every wake starts from the loop as the long standby left it, with the
+        # sequencer back in STANDBY after a short stay. Phase 0 is the stable
+        # lock point and phase 0.5 the detector's unstable one.
+        asleep = copy.deepcopy(harness.source)
         record = harness.record
-        first = next(i for i, time in enumerate(record.times) if time >= end)
-        settle = settle_time(record.times[first:], record.errors[first:], SETTLED)
+        rows = []
+        for index in range(PHASES):
+            if index:
+                dut.standby.value = 1
+                await harness.run(REENTER)
+                if harness.state() != ASLEEP:
+                    raise RuntimeError(f"the sequencer is not back in STANDBY before wake {index}")
+            loop = copy.deepcopy(asleep)
+            loop.start_time, loop.count = harness.now(), 0
+            loop.wake_phase = index / PHASES
+            harness.source = loop
+            dut.standby.value = 0
+            wake = harness.now()
+            await harness.run(WAKE)
+            first = next(i for i, time in enumerate(record.times) if time >= wake)
+            settle = settle_time(record.times[first:], record.errors[first:], SETTLED)
+            rows.append({"phase": loop.wake_phase, "wake_s": wake,
+                         "relock_us": micro(None if settle is None else settle - wake),
+                         "locked": int(dut.locked.value) == 1})
+            if not index:
+                write_trace(Path(os.environ["LOGIC_JSON"]).with_suffix(".csv"), record,
+                            wake - STANDBY + AFTER, wake - AFTER)
         result["standby_us"] = micro(STANDBY)
+        result["wake_run_us"] = micro(WAKE)
         result["release_s"] = harness.release_time
-        result["wake_s"] = end
-        result["relock_us"] = micro(None if settle is None else settle - end)
-        result["locked_after_wake"] = int(dut.locked.value) == 1
-        write_trace(Path(os.environ["LOGIC_JSON"]).with_suffix(".csv"), record, end - STANDBY + AFTER, end - AFTER)
+        result["wake_s"] = rows[0]["wake_s"]
+        result["wakes"] = rows
+        result["relock_us"] = rows[0]["relock_us"]
+        result["locked_after_wake"] = all(row["locked"] for row in rows)
 
     elif case == "bands":
         result["bands"] = []

@@ -19,8 +19,9 @@ BUILD = ROOT / "build" / "logic"
 TOP   = "pinsampler_logic"
 
 CASES = ("cold_lock_400", "cold_lock_392", "cold_lock_408", "relock", "standby_in_search",
-         "out_of_range_low", "out_of_range_high", "fll_timeout", "ref_lost", "vtmon_loss",
-         "band_step", "reference_step", "handover", "gray_crossing", "offset_sweep", "registers")
+         "out_of_range_low", "out_of_range_high", "fll_timeout", "standby_in_fail", "ref_lost",
+         "vtmon_loss", "band_step", "reference_step", "repeated_loss", "handover", "gray_crossing",
+         "offset_sweep", "registers")
 OUT_OF_RANGE = ("out_of_range_low", "out_of_range_high")
 
 

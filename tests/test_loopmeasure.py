@@ -218,24 +218,73 @@ def test_correction_needs_a_start_error():
         lm.correction_pct(2 * PS, 1 * PS)
 
 
-@pytest.mark.parametrize("run, model, expected", [
-    ([30, 20, 10, 4], [30, 23, 8, 4], 10.0),
-    ([30, 23, 8, 4], [30, 20, 10, 4], 10.0),
-    ([30, 20, 10, 4], [30, 20, 10, -2], 20.0),
-    ([-30, -20, -10], [-30, -14, -10], 20.0),
-])
-def test_model_error_takes_the_worst_edge(run, model, expected):
-    assert lm.model_error_pct(np.array(run) * PS, np.array(model) * PS, run[0] * PS) == pytest.approx(expected)
+def decay(start, rate, edges=11):
+    """Timing errors of a first-order loop after a phase step."""
+    return start * np.exp(-rate * np.arange(edges))
 
 
-@pytest.mark.parametrize("run, model, message", [
-    ([30, 20], [30, 20, 10], "trajectories"),
-    ([], [], "trajectories"),
-    ([30, 20], [30, np.nan], "non-finite"),
+def test_model_error_of_the_same_loop_is_zero():
+    run = decay(5 * PS, 0.07)
+    assert lm.model_error_pct(run, run, np.full(11, run[0])) == pytest.approx(0, abs=1e-9)
+
+
+def test_model_error_of_half_the_correction():
+    # removes 20 % where the run removes 40 %, so the last edge differs by half the run's share
+    run = np.array([10, 8, 6]) * PS
+    model = np.array([10, 9, 8]) * PS
+    assert lm.model_error_pct(run, model, np.full(3, 10 * PS)) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.07, 0.049), (0.049, 0.07)])
+def test_model_error_of_a_gain_error_in_either_order(first, second):
+    run, model = decay(5 * PS, first), decay(5 * PS, second)
+    share_run, share_model = 1 - run / run[0], 1 - model / model[0]
+    expected = 100 * np.max(np.abs(share_model - share_run)) / share_run[-1]
+    found = lm.model_error_pct(run, model, np.full(11, run[0]))
+    assert found == pytest.approx(expected)
+    assert found > 20
+
+
+def test_model_error_takes_the_worst_edge():
+    run = np.array([10, 8, 6, 5]) * PS
+    model = np.array([10, 8, 7.5, 5]) * PS
+    assert lm.model_error_pct(run, model, np.full(4, 10 * PS)) == pytest.approx(30.0)
+
+
+def test_model_error_of_a_frequency_step():
+    # open-loop ramp of 1 ps a cycle; the run holds half of it, the model a quarter
+    ramp = np.arange(1, 5) * PS
+    run, model = ramp / 2, ramp / 4
+    assert lm.model_error_pct(run, model, ramp) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("run, model, open_loop, message", [
+    ([30, 20], [30, 20, 10], [30, 30, 30], "open-loop"),
+    ([30, 20], [30, 20, 10], [30, 30], "trajectories"),
+    ([], [], [], "open-loop"),
+    ([30, 20], [30, np.nan], [30, 30], "non-finite"),
+    ([30, 29.5], [30, 20], [30, 30], "too little"),
+    ([0.01, 0.0], [0.01, 0.0], [0.01, 0.01], "too small"),
 ])
-def test_model_error_refuses_bad_trajectories(run, model, message):
+def test_model_error_refuses_bad_trajectories(run, model, open_loop, message):
     with pytest.raises(ValueError, match=message):
-        lm.model_error_pct(np.array(run) * PS, np.array(model) * PS, 30 * PS)
+        lm.model_error_pct(np.array(run) * PS, np.array(model) * PS, np.array(open_loop) * PS)
+
+
+@pytest.mark.parametrize("model, run, expected", [
+    (3.0, 0.4, 10.0),
+    (0.4, 3.0, 10.0),
+    (52.0, 0.0, 200.0),
+    (100.0, -3.0, 3.85),
+])
+def test_lock_error_wraps_by_the_period(model, run, expected):
+    period = 104 * PS
+    assert lm.lock_error_pct(model * PS, run * PS, period) == pytest.approx(expected, rel=1e-3)
+
+
+def test_lock_error_refuses_a_bad_period():
+    with pytest.raises(ValueError, match="period"):
+        lm.lock_error_pct(1 * PS, 0.0, 0.0)
 
 
 # ------------------------------------------------------------------------------

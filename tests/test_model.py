@@ -528,6 +528,27 @@ def test_log_trouble_allows_only_a_recovered_operating_point(log, fails):
     assert (fit.trouble(log) is not None) == fails
 
 
+@pytest.mark.parametrize("log, fails", [
+    ("Warning: singular matrix:  check node q1\n\nNote: Starting dynamic gmin stepping\n"
+     "Note: self-heating node initialised\nNote: Dynamic gmin stepping completed\n", False),
+    ("Warning: singular matrix:  check node q1\nNote: Starting dynamic gmin stepping\n"
+     "OSDI(debug) n.xdiv1.xrvb.nr1: WARNING: V(i1,c) voltage is greateNote: Dynamic gmin stepping completed\n", False),
+    ("Warning: singular matrix:  check node q1\nError: no such vector v(out)\n"
+     "Note: Dynamic gmin stepping completed\n", True),
+    ("Warning: singular matrix:  check node q1\nWarning: Dynamic gmin stepping failed\n"
+     "Note: Starting source stepping\nNote: Source stepping completed\n", False),
+    ("Warning: singular matrix:  check node q1\n", True),
+    ("Note: Transient op started\nNote: Transient op finished successfully\n", False),
+])
+def test_log_trouble_looks_past_notices(log, fails):
+    assert (fit.trouble(log) is not None) == fails
+
+
+def test_log_trouble_fails_a_transient_op_where_holds_matter():
+    log = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    assert fit.trouble(log, op_fallback=False) == "Note: Transient op started"
+
+
 def test_garbled_parameters_fail(tmp_path):
     path = tmp_path / "params.json"
     path.write_text("{ not json")
@@ -557,6 +578,146 @@ def test_nominal_parameters_load():
 
     assert params.generated_by
     assert params.lock_phases(1.0).size >= 1
+
+
+# ------------------------------------------------------------------------------
+# VCO restart
+# ------------------------------------------------------------------------------
+
+def restart_waveform(build=1.5e-9, error=2e-3, tau=5.4e-9, f_settled=9.6e9, amplitude=0.5, step=3 * PS):
+    """A tank that grows logistically to its amplitude, reaching 90 % of it at build, while its
+    frequency settles as f_settled (1 + error exp(-t / tau))."""
+    time = np.arange(0.0, fit.RESTART_STOP + step, step)
+    envelope = 1 / (1 + np.exp(-(time - build) / 0.15e-9) / 9)
+    phase = f_settled * (time - error * tau * np.expm1(-time / tau))
+    return time, amplitude * envelope * np.sin(2 * np.pi * phase)
+
+
+@pytest.mark.parametrize("error", [2e-3, -5e-4, 0.0])
+def test_restart_fit_recovers_the_build_up_and_the_frequency_error(error):
+    time, value = restart_waveform(error=error)
+    times, envelope, at_enable, build, (middle, measured) = fit.fit_restart(time, value, 9.6e9, 5.4e-9, step=None)
+
+    assert build == pytest.approx(1.5e-9, abs=0.11e-9)
+    assert at_enable == pytest.approx(error, rel=0.01, abs=2e-5)
+    assert measured == pytest.approx(error * math.exp(-middle / 5.4e-9), rel=0.01, abs=1e-5)
+    assert fit.RESTART_WINDOW[0] < middle < fit.RESTART_WINDOW[1]
+    assert envelope[-1] == pytest.approx(1.0, abs=0.01) and envelope[0] < 0.01
+    assert np.all(np.diff(times) > 0)
+
+
+def test_restart_fit_corrects_trap_like_the_tuning_runs():
+    time, value = restart_waveform(error=0.0)
+    warped = fit.trap_correction(9.6e9, fit.VCO_STEP)
+
+    assert fit.fit_restart(time, value, warped, 5.4e-9)[4][1] == pytest.approx(0.0, abs=1e-5)
+
+
+def test_restart_fit_rejects_missing_or_garbled_waveforms():
+    time, value = restart_waveform()
+    broken = value.copy()
+    broken[200] = np.nan
+    with pytest.raises(ValueError):
+        fit.fit_restart(time, broken, 9.6e9, 5.4e-9)
+    with pytest.raises(ValueError):
+        fit.fit_restart(time[:1000], value[:1000], 9.6e9, 5.4e-9)
+    with pytest.raises(ValueError):
+        fit.fit_restart(time, value[:-1], 9.6e9, 5.4e-9)
+    with pytest.raises(ValueError):
+        fit.fit_restart(time, np.full(time.size, 1e-4), 9.6e9, 5.4e-9)
+    with pytest.raises(ValueError):
+        fit.fit_restart(time, value, 9.6e9, 0.0)
+    with pytest.raises(ValueError):
+        fit.fit_restart(time, value, float("nan"), 5.4e-9)
+    with pytest.raises(ValueError):
+        fit.fit_restart(time[::-1], value, 9.6e9, 5.4e-9)
+
+
+def test_restart_deck_steps_the_enable_of_the_tuning_deck(tmp_path, monkeypatch):
+    decks = {}
+
+    def run(folder, name, header, netlist, body, control, outputs=(), partial=False):
+        decks[name] = (body, control)
+        time, value = restart_waveform()
+        (Path(folder) / outputs[0]).write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, value)))
+        return ""
+
+    monkeypatch.setattr(fit, "ngspice", run)
+    time, _ = fit.measure_restart("header", "netlist", tmp_path, 7, 0.6)
+    body, control = decks["restart"]
+
+    assert "ib_vco vco_en vdd" in body and "ib_vco on vdd" not in body and "vvco_en vco_en 0 pwl(0 0" in body
+    assert f"alterparam kick={fit.RESTART_KICK}" in control and time[-1] >= fit.RESTART_STOP * (1 - 1e-6)
+
+    for text in ("", "0 1\n1e-9 nan\n", "0 1\n1e-9 0.5\n"):
+        def garbled(folder, name, header, netlist, body, control, outputs=(), partial=False, text=text):
+            (Path(folder) / outputs[0]).write_text(text)
+            return ""
+
+        monkeypatch.setattr(fit, "ngspice", garbled)
+        with pytest.raises(fit.SimulationError):
+            fit.measure_restart("header", "netlist", tmp_path, 7, 0.6)
+
+
+def test_thermal_time_constant_of_the_tail_npn():
+    assert fit.thermal_tau(8) == pytest.approx(3.09e-12 * 1.746e3, rel=0.01)
+    assert fit.thermal_tau(4) == pytest.approx(1.6e-12 * 3.26e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [{"restart_time_s": [0.0, 1e-9], "restart_amplitude": [0.1]},
+                                     {"restart_time_s": [1e-9, 0.0], "restart_amplitude": [0.1, 1.0]},
+                                     {"restart_time_s": [0.0, 1e-9], "restart_amplitude": [0.1, -1.0]},
+                                     {"restart_tau_s": -1e-9},
+                                     {"restart_error": float("nan")}])
+def test_garbled_restart_parameters_fail(changes):
+    with pytest.raises(ValueError):
+        linear_params(**changes)
+
+
+def restart_params(**changes):
+    """A tank that reaches a lock point of the offset pump 2 ns after enable."""
+    return linear_params(pump_a=[-21e-6, 23e-6], restart_time_s=[0.0, 1e-9, 2e-9, 3e-9],
+                         restart_amplitude=[1e-4, 0.01, 0.5, 1.0], restart_error=-1e-3, restart_tau_s=5e-9,
+                         **changes)
+
+
+def test_restarted_vco_stays_silent_until_the_tank_has_built_up():
+    params = restart_params()
+    loop = Loop(params, vtune_v=0.6)
+    running = Controls(band=7, bias_en=True, vco_en=True, div_rst=False)
+    cycles = [loop.cycle(running) for _ in range(8)]
+
+    assert params.ready_time(7, 0.6) == pytest.approx(2e-9)
+    assert cycles[0].vco_hz == 0.0 and not cycles[0].fb_edges
+    assert cycles[1].vco_hz == pytest.approx(params.frequency(7, 0.6) * (1 - 1e-3 * math.exp(-3.75 / 5)))
+    assert any(cycle.fb_edges for cycle in cycles)
+
+
+def test_restart_error_slows_the_vco_as_it_decays():
+    params = restart_params(leak_a=0.0)
+    loop = Loop(params, vtune_v=0.6, divider_offset=0.0, vco_start_phase=0.0)
+    running = Controls(band=7, bias_en=True, vco_en=True, div_rst=True)
+    for _ in range(41):
+        loop.cycle(running)
+    f_vco = float(params.frequency(7, 0.6))
+    period = 1 / FREF
+    expected = f_vco * (40 * period + sum(-1e-3 * math.exp(-(k + 0.5) * period / 5e-9) * period
+                                          for k in range(1, 41)))
+
+    assert loop.phase == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("wake_phase", [0.0, 0.25, 0.5])
+def test_wake_phase_sets_the_phase_at_the_first_sample(wake_phase):
+    params = restart_params()
+    loop = Loop(params, vtune_v=0.6, wake_phase=wake_phase)
+    loop.cycle(Controls(band=7, bias_en=True, vco_en=True, div_rst=True))
+    first = loop.cycle(locked())
+    point = loop.lock_points(7, 0.6)[0]
+    expected = ((wake_phase + 0.5) % 1.0 - 0.5) / float(params.frequency(7, 0.6))
+
+    assert first.timing_error_s == pytest.approx(expected, abs=1e-15)
+    assert 0 <= point < 1
 
 
 # ------------------------------------------------------------------------------
@@ -622,3 +783,22 @@ def test_bench_fails_without_the_harness(tmp_path):
     bench.HARNESS = tmp_path / "absent.py"
     with pytest.raises(fit.SimulationError):
         bench.harness(LINEAR, "relock", tmp_path)
+
+
+def test_wake_worst_picks_the_worst_in_either_order():
+    bench = model_bench()
+
+    assert bench.worst_wake([(0.0, 0.1), (0.5, 0.41)], 2e-6) == (0.41, 0.1, 0.5)
+    assert bench.worst_wake([(0.5, 0.41), (0.0, 0.1)], 2e-6) == (0.41, 0.1, 0.5)
+    assert bench.worst_wake([(0.25, 0.3), (0.5, None)], 2e-6) == (pytest.approx(2.0), 0.3, 0.5)
+    assert bench.worst_wake([(0.5, None), (0.25, 0.3)], 2e-6) == (pytest.approx(2.0), 0.3, 0.5)
+    with pytest.raises(fit.SimulationError):
+        bench.worst_wake([], 2e-6)
+
+
+@pytest.mark.parametrize("result", [{}, {"wakes": []}, {"wakes": [{"phase": 1.5, "relock_us": 0.2}]},
+                                    {"wakes": [{"phase": 0.5}]}, {"wakes": [{"relock_us": 0.2}]},
+                                    {"wakes": [{"phase": 0.5, "relock_us": "0.2"}]}])
+def test_bench_rejects_garbled_wakes(result):
+    with pytest.raises(fit.SimulationError):
+        model_bench().wake_rows(result)

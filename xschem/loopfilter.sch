@@ -77,7 +77,7 @@ N 1180 440 1180 450 {lab=zero}
 N 1260 440 1260 450 {lab=zero}
 N 1340 440 1340 450 {lab=zero}
 N 1420 440 1420 450 {lab=zero}
-C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=R1 w=1u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=R1 w=1u l=16.83u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C2 model=cap_cmim w=19.95u l=19.95u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 300 420 0 0 {name=CWVT model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 620 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -120,7 +120,7 @@ C {sg13g2_pr/cap_cmim.sym} 1340 480 0 0 {name=C1D model=cap_cmim w=68.3u l=68.3u
 C {lab_pin.sym} 1340 510 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1420 480 0 0 {name=C1E model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {4k, sets the loop bandwidth near 8 MHz} 455 190 0 0 0.2 0.2 {}
+T {4.4k, sets the loop bandwidth near 7 MHz} 455 190 0 0 0.2 0.2 {}
 T {0.6 pF, pole near 40 MHz with the varactors} 215 290 0 0 0.2 0.2 {}
 T {wire} 315 410 0 0 0.2 0.2 {}
 T {preset inverter} 410 565 0 0 0.2 0.2 {}
@@ -132,4 +132,4 @@ T {3k, preset settles in about 0.4 us} 755 530 0 0 0.2 0.2 {}
 T {off with its source near Vtune and the gate at vss} 750 645 0 0 0.2 0.2 {}
 T {hv, Ron near the upper leg} 750 795 0 0 0.2 0.2 {}
 T {lifts the mid node to vdd while off} 990 645 0 0 0.2 0.2 {}
-T {C1, five 7 pF cells under the 8 pF cell limit, 35 pF, zero at 1.1 MHz with R1} 1100 380 0 0 0.2 0.2 {}
+T {C1, five 7 pF cells under the 8 pF cell limit, 35 pF, zero at 1.0 MHz with R1} 1100 380 0 0 0.2 0.2 {}

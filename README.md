@@ -53,9 +53,9 @@ Every figure below comes from the clean-clone sign-off run of commit c2ca55a (`.
 | Integrated jitter at 4.8 GHz, 10 kHz to 40 MHz (ps rms) | 0.089 | 0.114 | 0.086 | at most 1.5 | model | model, estimate |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic | RTL on the model |
 | Logic DRC and electrical violations after routing | 0, 0 | | | 0 | flow | routed |
-| Logic setup and hold slack, slow and fast (ns) | 3.614, 0.142 and 4.325, 0.101 | | | at least 0 | flow | routed |
+| Logic setup and hold slack, slow and fast (ns) | 3.201, 0.159 and 4.134, 0.096 | | | at least 0 | flow | routed |
 
-The drawn sampler measures 31.42 um by 118.7 um (3730 um2) with 409 fF of wiring, and the routed logic holds 1481 cells in a block of 244 um by 244 um. The runs at the crossings of the specification's ranges, the power of each block, the phase noise by source, the whole transistor loop and the fitted model values are in the datasheet (doc/datasheet.rst). The rows not met, and every other open item, stand in signoff/pending.
+The drawn sampler measures 31.42 um by 118.7 um (3730 um2) with 409 fF of wiring, and the routed logic holds 1560 cells in a block of 251 um by 251 um. The runs at the crossings of the specification's ranges, the power of each block, the phase noise by source, the whole transistor loop and the fitted model values are in the datasheet (doc/datasheet.rst). The rows not met, and every other open item, stand in signoff/pending.
 
 ![Layout of the sampler and pump](doc/plots/sspd_layout.png)
 
@@ -78,7 +78,9 @@ Both commands install what they need on a fresh machine (the Python packages of 
 | `make loop` | the main job: the whole transistor loop at the typical corner on the embedded defaults, from its own band search, then from lock with a 30 ps timing error until it has settled (45 CPU minutes at tt on one thread); `make loop-corners` runs it at slow and fast |
 | `make test` | the tests: the pytest cases of the measurement code, the model and the logic harness, then `signoff run` on every configuration in signoff/ (the PLL in signoff/pinsampler.toml, the drawn sampler in signoff/sspd.toml), side by side |
 
-`.ci/run` installs the system packages, calls `make test` and prints its wall time. `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
+While `make loop` runs it prints one line for each step: the phase (band search, detector sweep, model fit, operating point, the whole run), the simulated time reached against the run's length, and the log of the ngspice run in progress. The figures follow at the end, and stay in build/sim/loop_whole_tt.log, with the run's traces and the fitted model in build/sim/loop_whole_tt/spec/loop/tt (whole.csv, model/params.json).
+
+`.ci/run` installs the system packages, calls `make test` and prints its wall time and its CPU minutes, those of the tests and of every sign-off with their child processes. The sign-off's own CPU minutes and wall time are printed by `make test` above the pending list. `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs every bench at the corners of signoff/pinsampler.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. The project also needs ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, Python 3 (numpy, scipy, cocotb and pytest come from requirements.txt) and the IHP SG13G2 kit under `$PDK_ROOT`.
 
