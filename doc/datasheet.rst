@@ -90,7 +90,7 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit c2ca55a (`.ci/run`, which runs `signoff run` on every configuration), whose circuits, benches and model are those of this datasheet, except the vco rows at tt and slow. Those come from `signoff sim signoff/pinsampler.toml vco --corner CORNER` runs of this datasheet's vco deck, whose start levels and node shunt let every point converge at slow and -40 C (Design notes section 9.14), on the same extraction. The fast column of the vco rows comes from the sign-off run itself, whose vco deck had a 10 pS node shunt and no start level on vcm and converged every point at fast, because the run of this datasheet's deck at fast was stopped by its time-out before it ended. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
+The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit 0048571 (`.ci/run`, which runs `signoff run` on every configuration), whose circuits, benches and model are those of this datasheet, except the logic rows, which come from `signoff sim` runs of the logic and flow benches of this design, and the Kvco row, which comes from the vco deck's runs of commit c2ca55a on the same VCO. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
 
 The table gives the figures against their limits.
 
@@ -114,7 +114,7 @@ The table gives the figures against their limits.
    * - highest VCO frequency (GHz)
      - 10.379
      - 9.974
-     - 10.817
+     - 10.818
      - at least 9.80
      - vco
      - extracted
@@ -135,7 +135,7 @@ The table gives the figures against their limits.
    * - coil Q at 9.6 GHz, differential
      - 11.09
      - 10.38
-     - 11.46
+     - 11.41
      - 10 to 12
      - vco
      - extracted
@@ -203,9 +203,9 @@ The table gives the figures against their limits.
      - quadrature
      - extracted
    * - Vtune step at pump enable (mV)
-     - 1.88
-     - 2.88
-     - 2.58
+     - 1.89
+     - 2.90
+     - 2.66
      - at most 5
      - pump_enable
      - extracted
@@ -217,9 +217,9 @@ The table gives the figures against their limits.
      - leakage
      - extracted
    * - reference spur, larger sideband (dBc)
-     - -56.99
+     - -56.98
      - -54.45
-     - -58.94
+     - -58.93
      - at most -42
      - spur
      - extracted
@@ -245,44 +245,44 @@ The table gives the figures against their limits.
      - power
      - extracted
    * - loop settled timing error, last 20 reference cycles (ps)
-     - 1.859
-     - 2.407
-     - 1.754
+     - 2.448
+     - 2.455
+     - 1.619
      - at most 5
      - loop, settling run
      - extracted
    * - timing drift in lock (ps per reference cycle)
-     - 0.0511
      - 0.0480
-     - 0.0635
+     - 0.0436
+     - 0.0431
      - at most 0.1
      - loop, settling run
      - extracted
    * - VCO cycles per reference cycle, last 20 cycles
-     - 24.00048
+     - 24.00047
+     - 24.00041
      - 24.00046
-     - 24.00066
      - 23.99 to 24.01
      - loop, settling run
      - extracted
    * - VCO cycles in ten reference cycles from a 30 ps error
-     - 239.917
-     - 239.926
-     - 239.913
+     - 239.912
+     - 239.923
+     - 239.908
      - 239.5 to 240.5
      - loop, ten-cycle run
      - extracted
    * - correction of the timing error in ten cycles (%)
-     - 26.8
-     - 23.1
-     - 28.3
+     - 28.2
+     - 24.2
+     - 29.8
      - at least 10
      - loop, ten-cycle run
      - extracted
    * - model against the transistor runs (%)
-     - 6.4
+     - 6.1
      - 11.0
-     - 7.3
+     - 20.0
      - at most 20
      - loop
      - extracted and model
@@ -294,37 +294,37 @@ The table gives the figures against their limits.
      - loop, ten-cycle run
      - extracted
    * - cold lock (us)
-     - 13.61
-     - 13.76
-     - 14.13
+     - 13.41
+     - 14.03
+     - 14.20
      - at most 20
      - model
      - model
    * - relock after 100 us of standby at 105 C (us)
-     - 0.273
-     - 0.360
-     - 0.287
+     - 0.435
+     - 0.532
+     - 0.345
      - at most 1.0 (stretch 0.5)
      - model
      - model
    * - closed-loop bandwidth over 392 to 408 MHz (MHz)
-     - 8.46 to 10.78
-     - 7.92 to 9.61
-     - 7.38 to 9.20
+     - 6.60 to 8.35
+     - 5.45 to 6.60
+     - 6.46 to 8.01
      - 5 to 12
      - model
      - model
    * - phase margin, worst over 392 to 408 MHz (deg)
-     - 58.6
-     - 57.2
-     - 59.1
+     - 61.6
+     - 62.2
+     - 60.6
      - at least 55
      - model
      - model
    * - integrated jitter at 4.8 GHz, 10 kHz to 40 MHz (ps rms)
-     - 0.089
-     - 0.114
-     - 0.086
+     - 0.099
+     - 0.133
+     - 0.092
      - at most 1.5 (stretch 1.2)
      - model
      - model, estimate from .noise and the ISF
@@ -519,7 +519,7 @@ The integrated jitter is an estimate from simulated sensitivities and device noi
 
 The VCO's impulse sensitivity function comes from one transient of the oscillator with its sampler, first divider and wire loads, kicked 20 times by 5 fC two cycles apart, and each kick's lasting phase shift is read from the zero crossings. The noise currents into the tank come from .noise at six points of the cycle, with the tank held at its instantaneous voltages. White noise at the carrier enters through the effective ISF, and flicker at 100 kHz through its mean value. The sampler's held kT/C and the pump's output noise come from .noise of the sspd, refbuf's noise over its edge slew gives white edge jitter that the loop multiplies like the reference, and R1 adds 4kT/R1. Each source is shaped by the fitted linear loop at the corner, taken at 9.6 GHz and referred to the 4.8 GHz outputs, and integrated from 10 kHz to 40 MHz. The reference source, the dividers and the drivers are left out.
 
-The table gives the estimate by source, from the model bench runs of the clean-clone sign-off run of commit c2ca55a (extracted sampler, other blocks as schematics).
+The table gives the estimate by source, from the model bench runs of the clean-clone sign-off run of commit 0048571 (extracted sampler, other blocks as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -530,29 +530,29 @@ The table gives the estimate by source, from the model bench runs of the clean-c
      - fast -40 C
      - Limit
    * - integrated jitter at 4.8 GHz, 10 kHz to 40 MHz (ps rms)
-     - 0.0886
-     - 0.1137
-     - 0.0859
+     - 0.0991
+     - 0.1330
+     - 0.0925
      - at most 1.5 (stretch 1.2)
    * - of it VCO (ps)
-     - 0.0685
-     - 0.0855
-     - 0.0686
+     - 0.0733
+     - 0.0938
+     - 0.0712
      -
    * - of it sampler and pump (ps)
-     - 0.0537
-     - 0.0719
-     - 0.0497
+     - 0.0641
+     - 0.0909
+     - 0.0569
      -
    * - of it reference buffer (ps)
-     - 0.0035
-     - 0.0044
-     - 0.0029
+     - 0.0032
+     - 0.0038
+     - 0.0027
      -
    * - of it R1 (ps)
-     - 0.0161
-     - 0.0210
-     - 0.0139
+     - 0.0181
+     - 0.0242
+     - 0.0151
      -
    * - ISF, rms and mean
      - 0.707, +0.008
@@ -583,17 +583,79 @@ The loop bench runs shorter runs at each corner in place of the whole transistor
 * The settling run keeps every block on transistors except the oscillator and the dividers. The oscillator is a phase-domain model behind the tank's capacitance, with the bench's own tuning curve, offset, swing and common mode refitted on the probe. The CML dividers follow the VCO phase with the edges and levels of the probe, and the TSPC stages are Johnson counters with the delays of their own short run, the divide-by-6 stage clocked by its CML pair through the delay of cml2cmos and itself. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift and the cycle count.
 * The step run is the same deck. Once it has settled it steps the reference by 5 ps, inside the detector's linear range, and 10 edges later the model VCO by 5 MHz.
 
-The settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side. The model is fitted by model.fit, the decks and code of the model bench, at the bench's corner, so that the model check covers the fit that makes the model rows. The model runs through each step from lock with the run's first error and meets every later event as the run did. Over the 10 edges after each step, the largest difference between the model's and the run's timing error, each taken from its own error just ahead of the step, is given in percent of what the run has taken out of the open-loop error by the last edge. The distance between the model's lock timing and the run's is given in percent of a quarter VCO period, the distance from the lock point to the detector's peak. model_error_pct is the worst of the four. A loop of 0.7 or 1.3 times the gain reads 25 to 31 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py), and the lock timings of the two, the timing of the sampling edge against the VCO's rising crossing, are printed.
+The settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side. The model is fitted by model.fit, the decks and code of the model bench, at the bench's corner, so that the model check covers the fit that makes the model rows. The model runs through each step from lock with the run's first error and meets every later event as the run did. Over the 10 edges after each step, the largest difference between the model's and the run's timing error, each taken from its own error just ahead of the step, is given in percent of what the run has taken out of the open-loop error by the last edge. The distance between the model's lock timing and the run's is given in percent of a quarter VCO period, the distance from the lock point to the detector's peak. model_error_pct is the worst of the four. A loop of 0.7 or 1.3 times the gain reads 25 to 30 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py), and the lock timings of the two, the timing of the sampling edge against the VCO's rising crossing, are printed.
 
-The table below gives the loop bench's runs `signoff sim signoff/pinsampler.toml loop --corner C` of this design, with the extracted sampler and the other blocks as schematics. Their model figures are those of the model fit with the phase slide of 1/32 (design notes 8.9).
+The table below gives the loop bench's runs in the clean-clone sign-off run of commit 0048571, with the extracted sampler and the other blocks as schematics. The CPU figures were taken with the sign-off's other benches running beside them on 8 cores.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - band, Vtune in lock (V)
+     - 6, 0.3867
+     - 2, 0.3965
+     - 11, 0.3817
+   * - residual, last 20 cycles (ps)
+     - 2.448
+     - 2.455
+     - 1.619
+   * - drift (ps per cycle)
+     - 0.0480
+     - 0.0436
+     - 0.0431
+   * - VCO cycles per reference cycle
+     - 24.00047
+     - 24.00041
+     - 24.00046
+   * - settled within 5 ps after the 30 ps step (ns), run (ns)
+     - 67.1, 292.8
+     - 74.7, 287.9
+     - 64.6, 317.7
+   * - ten-cycle count, correction (%)
+     - 239.912, 28.2
+     - 239.923, 24.2
+     - 239.908, 29.8
+   * - power, ten-cycle run (mW)
+     - 71.77
+     - 62.06
+     - 82.33
+   * - lock timing, run and model (ps)
+     - 22.66, 23.36
+     - 33.32, 32.63
+     - 15.49, 16.99
+   * - model error, 30 ps / 5 ps / 5 MHz steps (%)
+     - 3.3 / 4.6 / 6.1
+     - 11.0 / 2.9 / 7.9
+     - 4.9 / 20.0 / 7.3
+   * - model error, lock timing (%)
+     - 2.7
+     - 2.7
+     - 5.8
+   * - model_error_pct (%)
+     - 6.1
+     - 11.0
+     - 20.0
+   * - CPU: tuning, detector, TSPC stages (s)
+     - 165, 43, 65
+     - 146, 44, 61
+     - 198, 42, 68
+   * - CPU: ten-cycle, settling, step runs (s)
+     - 541, 994, 351
+     - 541, 1005, 356
+     - 683, 1848, 526
+   * - CPU: model fit, whole bench (s)
+     - 334, 2580
+     - 344, 2587
+     - 352, 3837
 
 The figure below shows the lock transient of the tt settling run and the ten-cycle run of that loop bench run (doc/plots/plot_lock.py on their traces).
 
 .. image:: plots/lock_transient.png
 
-The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematic sampler before it was drawn, with the loop bench as it was before its top-level decks stepped gmin, which gives the same operating point at tt within 1e-16 V) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %. The run took 2721 CPU seconds. The whole loop has not been run with the drawn sampler, and the whole runs at slow and fast (`make loop-corners`) were started on the schematic sampler but had not finished, so the whole loop is measured at tt on the schematic sampler only.
+The whole transistor loop is the main job (`make loop` at tt, `make loop-corners` at slow and fast). It starts from lock with a 30 ps timing error and runs until the error has settled, at most 160 reference cycles. Its run at tt (`make loop`, that is `signoff sim signoff/pinsampler.toml loop --corner tt` with PINSAMPLER_LOOP=whole, on the schematic sampler before it was drawn, with the loop bench as it was before its top-level decks stepped gmin, which gives the same operating point at tt within 1e-16 V) picked band 6, started 37.4 ps from the settled timing and settled within 130 ns. Over its last 20 reference cycles the timing varied by 1.061 ps (residual_ps, at most 5), drifted by 0.039 ps per cycle, the VCO ran 23.99949 cycles per reference cycle, and both supplies drew 71.6 mW. Ten cycles after the start it had counted 239.893 VCO cycles and removed 29.8 % of the error. The model on that corner's fitted parameters followed its timing within 14.9 %, by the earlier measure in percent of the start error and on the loop bench's own parameters of that time. The run took 2721 CPU seconds. The whole loop has not been run with the drawn sampler, and the whole runs at slow and fast (`make loop-corners`) were started on the schematic sampler but had not finished, so the whole loop is measured at tt on the schematic sampler only.
 
 Cold lock, relock, bandwidth and phase margin come from the loop model of section 7 driven by the RTL of section 6. Cold lock is taken from the release of rst_n, with the band at mid-code and Vtune preset, until the timing error stays within 5 ps, at 392, 404 and 408 MHz and in the relock case at 400 MHz.
 
@@ -609,19 +671,19 @@ The table below gives the relock case of the model bench runs `signoff sim signo
      - best (us)
      - wake phase of the worst (cycles)
    * - tt 27 C
-     - 0.352
+     - 0.430
      - 0.100
      - 0.5
    * - tt 105 C
-     - 0.305
+     - 0.435
      - 0.100
      - 0.5
    * - slow 105 C
-     - 0.398
+     - 0.532
      - 0.100
      - 0.5
    * - fast -40 C
-     - 0.360
+     - 0.403
      - 0.100
      - 0.5
    * - fast 105 C
@@ -867,7 +929,7 @@ with Z(s) the filter's impedance, H_p(s) the two pump poles and the exponential 
 7.2 Fitted values
 -----------------
 
-Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs in the clean-clone sign-off run of commit c2ca55a, with the extracted sampler and the other blocks as schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage, and K_pd is the held gain times the pump slope times the hold fraction.
+Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs in the clean-clone sign-off run of commit 0048571, with the extracted sampler and the other blocks as schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage, and K_pd is the held gain times the pump slope times the hold fraction.
 
 .. list-table::
    :header-rows: 1
@@ -885,35 +947,35 @@ Each corner is fitted from its own block runs, which the model bench runs itself
      - 196
      - 222
    * - held gain G (mV)
-     - 127.8
-     - 97.0
-     - 126.3
-     - 133.7
-     - 161.1
+     - 130.0
+     - 101.8
+     - 126.1
+     - 137.1
+     - 163.7
    * - pump slope (uS)
-     - 110.7
-     - 107.3
-     - 109.7
-     - 131.6
-     - 108.3
+     - 81.5
+     - 70.2
+     - 92.3
+     - 80.9
+     - 97.1
    * - pump poles (ns)
-     - 0.29, 4.29
-     - 0.34, 6.01
-     - 0.18, 3.77
-     - 0.27, 4.43
-     - 0.42, 3.94
+     - 0.51, 3.40
+     - 0.70, 4.06
+     - 0.35, 3.15
+     - 0.57, 3.52
+     - 0.48, 3.25
    * - K_pd (uA/rad)
-     - 7.07
-     - 5.21
-     - 6.91
-     - 8.79
-     - 8.72
+     - 5.30
+     - 3.59
+     - 5.81
+     - 5.55
+     - 7.95
    * - R1 (kohm), C1 (pF)
-     - 4.00, 35.1
-     - 4.45, 38.6
-     - 3.57, 31.6
-     - 4.05, 35.1
-     - 3.65, 31.6
+     - 4.39, 35.1
+     - 4.89, 38.6
+     - 3.92, 31.6
+     - 4.45, 35.1
+     - 4.01, 31.6
    * - C2 at 0.2 and 1.0 V (pF)
      - 1.09, 0.91
      - 1.14, 0.96
@@ -952,42 +1014,42 @@ The loop figures and the jitter estimate of those runs are given below.
      - jitter_ps
      - CPU (s), of it noise
    * - tt 27 C
-     - 13.61
-     - 0.315
-     - 8.46 to 10.78
-     - 58.6
-     - 0.0886
-     - 311, 41
+     - 13.408
+     - 0.430
+     - 6.60 to 8.35
+     - 61.6
+     - 0.0991
+     - 428, 54
    * - slow 105 C
-     - 13.76
-     - 0.360
-     - 7.92 to 9.61
-     - 57.2
-     - 0.1137
-     - 349, 66
+     - 14.033
+     - 0.532
+     - 5.45 to 6.60
+     - 62.2
+     - 0.1330
+     - 458, 64
    * - fast -40 C
-     - 14.13
-     - 0.343
-     - 7.38 to 9.20
-     - 59.1
-     - 0.0859
-     - 303, 47
+     - 14.201
+     - 0.403
+     - 6.46 to 8.01
+     - 60.6
+     - 0.0925
+     - 460, 60
    * - tt 105 C
-     - 13.49
-     - 0.273
-     - 10.99 to 14.01
-     - 55.5
-     - 0.0873
-     - 319, 60
+     - 13.620
+     - 0.435
+     - 6.89 to 8.80
+     - 61.2
+     - 0.1054
+     - 456, 61
    * - fast 105 C
-     - 12.93
-     - 0.287
-     - 9.90 to 12.67
-     - 56.1
-     - 0.0968
-     - 315, 61
+     - 13.426
+     - 0.345
+     - 9.74 to 12.54
+     - 57.7
+     - 0.0985
+     - 442, 66
 
-The bandwidth rows are judged at each corner's own temperature. Note that tt and fast at 105 C reach 14.0 and 12.7 MHz, over the 12 MHz of the bandwidth row, because their tank amplitude and with it K_pd are the largest of all runs. These are not corners of the sign-off, and they stand on the pending list. The drawn sampler's wider track-clock inverter raised the pump slope from 88 to 111 uS at tt, more than its wiring cut the held gain (149 to 128 mV), so every bandwidth rose against the schematic sampler's.
+The bandwidth rows are judged at each corner's own temperature. Fast at 105 C reaches 12.54 MHz, over the 12 MHz of the bandwidth row, because its tank amplitude and with it K_pd are the largest of all runs (K_pd 7.95 uA/rad against 3.59 at slow), and tt at 105 C stays within the row at 8.81 MHz. These are not corners of the sign-off, and the fast case stands on the pending list. The sampler deck of the fit slides its phase by 1/32 of a VCO period each reference cycle, where it slid by 1/8 before. The slower slide lets the pump settle at each phase, and the pump slope it gives is 81.5 uS at tt against 110.7 uS, which lowered every K_pd by about a quarter and brought the model to within 6.1 to 20.0 % of the transistors on the 5 ps step (design notes 8.9). R1 was then raised from 4.0 to 4.4 kohm, so that the least bandwidth at slow is 5.45 MHz (design notes 8.10).
 
 The model's jitter estimate is described in section 4.2. The loop follows a moving reference up to about K_pd Kvco / (C1 + C2), 35 MHz/us at the VCO at tt, and slips cycles above it.
 
@@ -1042,7 +1104,7 @@ The table below gives the restart figures of the model bench runs of section 5 (
 
 The tank builds up within 3 ns at every corner, long before WAKE enables the sampler pump seven clk_ref4 cycles (70 ns) after the VCO, and the restart error has decayed by then, so the sampler finds a settled VCO at an arbitrary phase. The model holds the VCO silent until its envelope first gives the detector a lock point, which in these runs is 1.2 to 2.0 ns after enable.
 
-The model gives the sampler pump's enable as the pump's fitted current at zero input rising through its two poles. With no tank signal this moves Vtune by 3.42, 5.72, 3.05, 4.86 and 1.56 mV in 100 ns at the Vtune of lock in the runs of the table, because the fitted cubic carries 0.24 to 0.87 uA at zero input. The pump_enable bench measures 1.88, 2.88 and 2.58 mV at tt, slow and fast in the clean-clone sign-off run of commit c2ca55a. Its step also holds a short dip from the charge that the enable couples into the pump, which the model leaves out.
+The model gives the sampler pump's enable as the pump's fitted current at zero input rising through its two poles. With no tank signal this moves Vtune by 3.42, 5.72, 3.05, 4.86 and 1.56 mV in 100 ns at the Vtune of lock in the runs of the table, because the fitted cubic carries 0.24 to 0.87 uA at zero input. The pump_enable bench measures 1.89, 2.90 and 2.66 mV at tt, slow and fast in the clean-clone sign-off run of commit 0048571. Its step also holds a short dip from the charge that the enable couples into the pump, which the model leaves out.
 
 8. Area and layout
 ==================
@@ -1200,4 +1262,69 @@ The measurement code and the model have pytest cases with known answers: the loo
 
 Every open row and every part not built yet stands in signoff/pending with its reason. Two rows of the project's own stay unmet after three recorded attempts each (signoff/attempts/) and are marked out of reach with their best figures: the thin-oxide stress of the TSPC dividers (tspc_lv_max, 1.453 V at tt) and the sampler's tank kick (tank_kick, 0.551 fC at slow). Every row of the locked specification is met.
 
-The clean-clone run of commit c2ca55a (`.ci/run` with an empty HOME) took 3783 s on 8 cores, over the 60 minutes aimed at, because the loop bench at fast alone takes 50.6 minutes of the spec phase and the faults add 11.4 minutes after it. Its pinsampler sign-off failed on the three cold VCO rows, whose deck found no operating point at slow and -40 C with the redrawn enable wiring (Design notes section 9.14). The start level on vcm and the 1 nS node shunt that mend them are in the vco deck of this datasheet, and the VCO figures of section 4 at tt, slow and slow at -40 C come from `signoff sim` runs of that deck.
+9.1 Sign-off time
+-----------------
+
+The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The table gives each bench's CPU time a corner against the plan's share. The loop and model figures are their own cpu_s, from the clean-clone sign-off run of commit 0048571. The other benches were timed by `/usr/bin/time` around `signoff sim` of each bench at each corner, three at a time on a machine loaded by other simulations to a load average of 9 to 11 on 8 cores, so they read high (the vco at tt took 748 s there and 348 s on an idle machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s a run
+     - Plan's share (CPU s a run)
+   * - loop
+     - tt, slow, fast
+     - 2580, 2587, 3837
+     - 1200
+   * - model
+     - tt, slow, fast, tt and fast at 105 C
+     - 428, 458, 460, 456, 442
+     - 300
+   * - vco
+     - tt, slow, fast; slow at -40 C
+     - 748, 758, 1002; 1020
+     - 300
+   * - quadrature
+     - tt and 20 samples; slow, fast; slow at -40 C
+     - 930; 44, 51; 51
+     - 30 a sample
+   * - tspc_div6
+     - tt, slow, fast; slow at -40 C
+     - 364, 403, 433; 455
+     - 
+   * - dzpump_up, dzpump_dn
+     - tt, slow, fast
+     - 344, 361, 405 and 422, 408, 398
+     - 
+   * - pump_enable
+     - tt, slow, fast
+     - 121, 120, 106
+     - 
+   * - leakage
+     - tt, slow, fast; tt and fast at 105 C
+     - 15, 16, 39; 13, 13
+     - 
+   * - power
+     - tt
+     - 45
+     - 
+   * - spur
+     - tt, slow, fast
+     - 300, 305, 286
+     - 180
+   * - flow
+     - once
+     - 717
+     - 600
+   * - logic
+     - once
+     - 97
+     - 120
+   * - sspd_kick (signoff/sspd.toml)
+     - tt, slow, fast
+     - 89, 105, 62
+     - 
+
+The sign-off does not fit its aim, and stands on the pending list as ci_time. The loop bench costs most, because the settling run needs about 120 reference cycles after its 30 ps step to settle at every corner, at 6 to 15 CPU s a cycle, of which the dzpump's standard cells and follower take 40 % and the converter took 19 % before it was folded into the divider model (design notes 13.3). Its runs go side by side, so its wall time is that of the tuning, the probe and the settling run.

@@ -186,10 +186,13 @@ Each note gives a failure met while the first transistor loop was built, its cau
    With the reference held and the settled frequency fitted as a decay with the card's thermal time constant to windows of 8 cycles over a 6 ns run, the error at enable came out between -840 and +70 ppm, and changed sign when the run was cut short, because a 6 ns run sees too little of the 5.4 ns decay for windows that scatter by 15 ppm. A 20 ns run with the reference running, read over whole reference periods, fell from +47 ppm at 3.75 ns to within 11 ppm from 8.75 ns on (tt, 105 C). The fit now reads one window at the tuning run's phase of the reference, one period later, against the tuning run itself, and carries the error along the thermal decay.
 
 8.8 Model check blind to a gain error
-   The loop bench compared its model with the runs as the largest timing difference in percent of the 30 ps start error, and the model took the settling run's own tuning curve and a parameter set of the bench's own. A model with 0.5 or 1.8 times the Kvco read 11.6 and 18.5 %, and one with Kvco of the wrong sign 1.2 %, all under the 20 % row, because a 30 ps step slews the pump at 104 degrees of VCO phase, and a model that corrects half as fast still ends near the run. The bench now fits the model with model.fit, the model bench's own decks, and compares it with a 5 ps step inside the detector's linear range, the 30 ps step and a 5 MHz step of the VCO, each over 10 edges against what the run has taken out by then, and with the lock timing against a quarter VCO period. A loop of 0.7 or 1.3 times the gain reads 25 to 31 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py).
+   The loop bench compared its model with the runs as the largest timing difference in percent of the 30 ps start error, and the model took the settling run's own tuning curve and a parameter set of the bench's own. A model with 0.5 or 1.8 times the Kvco read 11.6 and 18.5 %, and one with Kvco of the wrong sign 1.2 %, all under the 20 % row, because a 30 ps step slews the pump at 104 degrees of VCO phase, and a model that corrects half as fast still ends near the run. The bench now fits the model with model.fit, the model bench's own decks, and compares it with a 5 ps step inside the detector's linear range, the 30 ps step and a 5 MHz step of the VCO, each over 10 edges against what the run has taken out by then, and with the lock timing against a quarter VCO period. A loop of 0.7 or 1.3 times the gain reads 25 to 30 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py).
 
 8.9 Detector gain 20 % high from a fast phase slide
-   Held to the new check, the model fitted at tt corrected the 5 ps step 27 % faster than the transistors (model_error_small_pct 32.7 %), though it followed the 30 ps slew within 2.4 %. The sampler deck of the fit slid the tank phase by an eighth of a VCO period each reference cycle, so the pump, whose slower pole is 4.3 ns, never settled on a phase, and the fit took the lag for static gain (pump slope 111 uS, pump charge fit error 8.0 %). The deck now slides by 1/32 of a period, which gives 81.6 uS, a fit error of 3.5 % and K_pd 5.31 uA/rad against 7.13, and model_error_pct 7.0 % on the same runs at tt. The runs at 1/16 gave 13.4 %.
+   Held to the new check, the model fitted at tt corrected the 5 ps step 27 % faster than the transistors (model_error_small_pct 32.7 %), though it followed the 30 ps slew within 2.4 %. The sampler deck of the fit slid the tank phase by an eighth of a VCO period each reference cycle, so the pump, whose slower pole is 3.4 to 4.3 ns, never settled on a phase, and the fit took the lag for static gain (pump slope 111 uS, pump charge fit error 8.0 %). Refitted on the same transistor runs, a slide of 1/16 gave 13.4 % and a slide of 1/32 gave 5.3 %, with a pump slope of 81.6 uS and a fit error of 3.5 %. The deck now slides by 1/32.
+
+8.10 Bandwidth of 4.96 MHz at slow
+   With the corrected fit the least bandwidth at slow fell to 4.96 MHz against 5 MHz, and tt read 6.0 to 7.5 MHz. R1 is now 4.4 kohm (l = 16.83 um, was 4.0 kohm), which gives 5.45 to 6.60 MHz at slow, 6.60 to 8.35 at tt and 6.46 to 8.01 at fast, with margins of 60.6 deg or more, in the clean-clone sign-off run of commit 0048571. The spur and the pump-enable step move by 0.01 dB and 0.08 mV at most.
 
 9. Sampler layout
 =================

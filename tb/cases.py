@@ -342,8 +342,8 @@ async def out_of_range_high(dut):
     await out_of_range(dut, "high")
 
 
-@cocotb.test()
-async def fll_timeout(dut):
+async def stuck_flag(dut):
+    """A start in the right band under override whose FLL flag never clears, run until cal_fail."""
     harness = await start(dut, 400e6)
     bus = Bus(dut)
     band = expected_band(harness.params, 400e6)[0]
@@ -352,6 +352,12 @@ async def fll_timeout(dut):
     harness.flag_forced = True
     failed = await harness.run(15 * US, until=lambda: int(dut.cal_fail.value) == 1)
     await harness.run(0.5 * US)
+    return harness, bus, band, failed
+
+
+@cocotb.test()
+async def fll_timeout(dut):
+    harness, bus, band, failed = await stuck_flag(dut)
 
     check = Checks(dut, harness)
     fll = harness.entered(FLL)
@@ -366,14 +372,7 @@ async def fll_timeout(dut):
 
 @cocotb.test()
 async def standby_in_fail(dut):
-    harness = await start(dut, 400e6)
-    bus = Bus(dut)
-    band = expected_band(harness.params, 400e6)[0]
-    await harness.run(100e-9)
-    await on_bus(harness, bus.write(CONTROL, ENABLE | OVERRIDE | band << 4))
-    harness.flag_forced = True
-    failed = await harness.run(15 * US, until=lambda: int(dut.cal_fail.value) == 1)
-    await harness.run(0.5 * US)
+    harness, bus, band, failed = await stuck_flag(dut)
     check = Checks(dut, harness)
     check(failed and harness.state() == FAIL, "no FAIL on a stuck flag")
     fail_at = harness.now()

@@ -21,36 +21,36 @@ pinsampler is a 9.6 GHz sub-sampling PLL with a CML I/Q phase generator, built a
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run of commit c2ca55a (`.ci/run`), whose circuits, benches and model are those of this commit, except the vco rows at tt and slow, which come from `signoff sim signoff/pinsampler.toml vco --corner C` runs of this commit's vco deck (its start levels and node shunt converge every point at slow and -40 C, where that sign-off run's deck failed); their fast column is the sign-off run's own, whose deck converged there. The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers in the settling run only). Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
+Every figure below comes from the clean-clone sign-off run of commit 0048571 (`.ci/run`), whose circuits, benches and model are those of this commit, except the logic rows, which come from `signoff sim` runs of this commit's logic and flow benches, and the vco rows' Kvco, which comes from the vco deck's runs of commit c2ca55a (the deck and its blocks are unchanged since). Commit 0048571 differs from this one in the documents, in two logic cases that now share their start, and in the recorded stepped runs of the model check (tests/cases/settling_tt.json), which come from that sign-off run's loop bench at tt. The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers in the settling run only), and the model's agreement from the model of model.fit against the settling and step runs. Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
 
 | Figure | tt | slow | fast | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
 | Lowest VCO frequency (GHz) | 8.850 | 8.470 | 9.274 | at most 9.40 | vco | extracted |
-| Highest VCO frequency (GHz) | 10.379 | 9.974 | 10.817 | at least 9.80 | vco | extracted |
+| Highest VCO frequency (GHz) | 10.379 | 9.974 | 10.818 | at least 9.80 | vco | extracted |
 | Least band overlap (% of a step) | 74.1 | 52.8 | 89.9 | at least 30 | vco | extracted |
 | Kvco over Vtune 0.35 to 0.85 V (MHz/V) | 197 to 206 | 195 to 216 | 195 to 207 | | vco | extracted |
-| Coil Q at 9.6 GHz | 11.09 | 10.38 | 11.46 | 10 to 12 | vco | extracted |
+| Coil Q at 9.6 GHz | 11.09 | 10.38 | 11.41 | 10 to 12 | vco | extracted |
 | Helper dead zone, up and dn (ps) | 127.4, 224.2 | 173.9, 310.5 | 109.2, 164.3 | at least 63 | dzpump_up, dzpump_dn | extracted |
 | Divide-by-6 start, worst of 8 states (cycles) | 1 | 1 | 1 | at most 3 | tspc_div6 | schematic |
 | Divider thin-oxide stress (V) | 1.453 | 1.339 | 1.425 | at most 1.32, not met | tspc_div6 | schematic |
 | Quadrature error, no mismatch (deg) | 0.022 | 0.081 | 0.037 | at most 2 | quadrature | extracted |
 | Quadrature error, worst of 20 mismatch samples (deg) | 1.416 | | | at most 2 | quadrature | extracted |
-| Vtune step at pump enable (mV) | 1.88 | 2.88 | 2.58 | at most 5 | pump_enable | extracted |
+| Vtune step at pump enable (mV) | 1.89 | 2.90 | 2.66 | at most 5 | pump_enable | extracted |
 | Standby leakage into vtune (nA) | 0.028 | 0.097 | 0.055 | at most 1 | leakage | extracted |
-| Reference spur, larger sideband (dBc) | -56.99 | -54.45 | -58.94 | at most -42 | spur | extracted |
+| Reference spur, larger sideband (dBc) | -56.98 | -54.45 | -58.93 | at most -42 | spur | extracted |
 | Charge kicked into the tank per clock edge (fC) | 0.359 | 0.551 | 0.252 | at most 0.5, not met | sspd_kick | extracted |
 | Tank load change between track and hold (%) | 1.98 | 1.34 | 2.33 | at most 10 | sspd_kick | extracted |
-| Settled timing error, last 20 reference cycles (ps) | 1.859 | 2.407 | 1.754 | at most 5 | loop, settling run | extracted |
-| Timing drift in lock (ps per reference cycle) | 0.0511 | 0.0480 | 0.0635 | at most 0.1 | loop, settling run | extracted |
-| VCO cycles per reference cycle | 24.00048 | 24.00046 | 24.00066 | 23.99 to 24.01 | loop, settling run | extracted |
-| Error removed in ten reference cycles (%) | 26.8 | 23.1 | 28.3 | at least 10 | loop, ten-cycle run | extracted |
-| Model against the transistor runs (%) | 6.4 | 11.0 | 7.3 | at most 20 | loop | extracted and model |
+| Settled timing error, last 20 reference cycles (ps) | 2.448 | 2.455 | 1.619 | at most 5 | loop, settling run | extracted |
+| Timing drift in lock (ps per reference cycle) | 0.0480 | 0.0436 | 0.0431 | at most 0.1 | loop, settling run | extracted |
+| VCO cycles per reference cycle | 24.00047 | 24.00041 | 24.00046 | 23.99 to 24.01 | loop, settling run | extracted |
+| Error removed in ten reference cycles (%) | 28.2 | 24.2 | 29.8 | at least 10 | loop, ten-cycle run | extracted |
+| Model against the transistor runs (%) | 6.1 | 11.0 | 20.0 | at most 20 | loop | extracted and model |
 | Power, both supplies with output drive (mW) | 71.77 | 62.06 | 82.33 | at most 120 | loop, ten-cycle run | extracted |
-| Cold lock (us) | 13.61 | 13.76 | 14.13 | at most 20 | model | model |
-| Relock after 100 us of standby at 105 C (us) | 0.273 | 0.360 | 0.287 | at most 1.0 | model | model |
-| Closed-loop bandwidth over 392 to 408 MHz (MHz) | 8.46 to 10.78 | 7.92 to 9.61 | 7.38 to 9.20 | 5 to 12 | model | model |
-| Phase margin, worst over 392 to 408 MHz (deg) | 58.6 | 57.2 | 59.1 | at least 55 | model | model |
-| Integrated jitter at 4.8 GHz, 10 kHz to 40 MHz (ps rms) | 0.089 | 0.114 | 0.086 | at most 1.5 | model | model, estimate |
+| Cold lock (us) | 13.41 | 14.03 | 14.20 | at most 20 | model | model |
+| Relock after 100 us of standby at 105 C (us) | 0.435 | 0.532 | 0.345 | at most 1.0 | model | model |
+| Closed-loop bandwidth over 392 to 408 MHz (MHz) | 6.60 to 8.35 | 5.45 to 6.60 | 6.46 to 8.01 | 5 to 12 | model | model |
+| Phase margin, worst over 392 to 408 MHz (deg) | 61.6 | 62.2 | 60.6 | at least 55 | model | model |
+| Integrated jitter at 4.8 GHz, 10 kHz to 40 MHz (ps rms) | 0.099 | 0.133 | 0.092 | at most 1.5 | model | model, estimate |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic | RTL on the model |
 | Logic DRC and electrical violations after routing | 0, 0 | | | 0 | flow | routed |
 | Logic setup and hold slack, slow and fast (ns) | 3.201, 0.159 and 4.134, 0.096 | | | at least 0 | flow | routed |

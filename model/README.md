@@ -19,6 +19,7 @@ A parameter set holds one corner and is saved as JSON. model/nominal.json is the
 | preset_v, preset_ohm | preset level and the resistance behind R1 | operating points of the loop filter |
 | vtmon_low_v, vtmon_high_v | vtmon thresholds | DC sweep of vtmon |
 | deadzone_s, helper_a | dead zone (half the zero-charge width) and current of the helper | pfd and dzpump runs |
+| restart_time_s, restart_amplitude, restart_error, restart_tau_s | tank envelope after vco_en rises, the frequency error at the end of the run and its thermal time constant | restart run |
 
 The leakage flows only while both pumps are off. K_pd is the slope of the mean pump current at the lock point per radian of VCO phase.
 
@@ -32,14 +33,15 @@ Each corner is fitted from its own block runs through the corner's header and ne
 | sweep | the same, Vtune 0.2 to 1.0 V in that band, and one check two bands away | the Vtune curve, a check of the fit |
 | vtune | loop filter, vcocore, sampler, vtmon and dzpump in standby | leakage at 0.2, 0.6 and 1.0 V, impedance at 0.2 and 1.0 V |
 | monitors | coil, loop filter, vtmon | coil admittance, preset path, vtmon thresholds |
-| sampler | refbuf and sampler, tank inputs from the coil tuned and driven at 24 fref + fref/8 | held gain, pump transfer and poles |
+| sampler | refbuf and sampler, tank inputs from the coil tuned and driven at 24 fref + fref/32 | held gain, pump transfer and poles |
+| restart | the flips deck with vco_en stepped on and a 0.1 mV kick, one reference period longer | tank envelope after enable, frequency error against the tuning run |
 | probe, helper | refbuf, pfd and dzpump, feedback from cml2cmos and tspc_div6 | dead zone and helper current |
 
-The tank follows 1/f² = L (C0 + bank + Cvar(Vtune)), so the bank bits add fixed steps of 1/f² to the curve of the swept band. The check point must agree within 0.4%. Trapezoidal integration at a fixed step runs an LC oscillator slow by tan(π f h)/(π f h), so the VCO runs use 3 ps steps and are corrected for it. In the sampler run the drive runs at 24 fref + fref/8, so each reference cycle samples 1/8 of a VCO period later than the one before and eight cycles cover the whole sine. The pump's waveform is fitted with a cubic static transfer low-passed by two poles.
+The tank follows 1/f² = L (C0 + bank + Cvar(Vtune)), so the bank bits add fixed steps of 1/f² to the curve of the swept band. The check point must agree within 0.4%. Trapezoidal integration at a fixed step runs an LC oscillator slow by tan(π f h)/(π f h), so the VCO runs use 3 ps steps and are corrected for it. In the sampler run the drive runs at 24 fref + fref/32, so each reference cycle samples 1/32 of a VCO period later than the one before and 32 cycles cover the whole sine. The slide is slow against the pump's slower pole (3.4 to 6 ns), because a faster slide left the pump lagging and the fit took the lag for static gain, 20 % too much at tt. The pump's waveform is fitted with a cubic static transfer low-passed by two poles.
 
 ## 3 Bandwidth and margin
 
-The loop gain is K_pd Z(s) 2π Kvco / s, with the pump poles and a delay of half a reference period for the sample and hold. The bandwidth is the closed-loop -3 dB frequency and the phase margin is taken at the open-loop crossover. The model bench takes them at the band and Vtune in which the RTL settles each reference frequency. A start that never settles within 5 ps counts as its whole run (65 us for a cold start, 5 us after standby), so a loop without a lock point still prints cold_lock_us and relock_us over their limits, and no bandwidth or margin.
+The loop gain is K_pd Z(s) 2π Kvco / s, with the pump poles and a delay of half a reference period for the sample and hold. The bandwidth is the closed-loop -3 dB frequency and the phase margin is taken at the open-loop crossover. The model bench takes them at the band and Vtune in which the RTL settles each reference frequency. A start that never settles within 5 ps counts as its whole run (65 us for a cold start, 1.5 us for each wake after standby), so a loop without a lock point still prints cold_lock_us and relock_us over their limits, and no bandwidth or margin.
 
 ## 4 Phase noise and jitter
 
