@@ -277,7 +277,11 @@ def held_to_recorded_run(params, corner, temp):
     if not path.exists() or abs(json.loads(path.read_text()).get("temp_c", -300) - temp) > 0.5:
         print(f"note: no recorded settling run at {corner}, {temp:g} C, so recorded_error_pct is not printed")
         return
-    found = bench.held_to_record(params, path)
+    try:
+        found = bench.held_to_record(params, path)
+    except (bench.SpiceError, ValueError) as error:
+        print(f"note: recorded_error_pct not printed: {error}")
+        return
     print(f"recorded: {', '.join(f'{name} {value:.1f} %' for name, value in found.items())}")
     print(f"recorded_error_pct = {max(found.values()):.1f}")
     print(f"source: recorded_error_pct holds this fit to the settling run in {path.relative_to(ROOT)}, "

@@ -21,8 +21,8 @@ wait
 # times must run in this shell, not in a pipe or substitution, to count the children
 times > build/signoff.times
 cpu=$(awk 'NR == 2 {
-    split($1, user, /[ms]/); split($2, system, /[ms]/)
-    printf "%.1f", (user[1] * 60 + user[2] + system[1] * 60 + system[2]) / 60 }' build/signoff.times)
+    split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+    printf "%.1f", (user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]) / 60 }' build/signoff.times)
 
 # verdicts
 for config in "${configs[@]}"; do

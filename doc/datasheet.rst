@@ -1327,4 +1327,4 @@ The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-
      - 89, 105, 62
      - 
 
-The sign-off does not fit its aim, and stands on the pending list as ci_time. The loop bench costs most, because the settling run needs about 120 reference cycles after its 30 ps step to settle at every corner, at 6 to 15 CPU s a cycle, of which the dzpump's standard cells and follower take 40 % and the converter took 19 % before it was folded into the divider model (design notes 13.3). Its runs go side by side, so its wall time is that of the tuning, the probe and the settling run.
+The sign-off does not fit its aim, and stands on the pending list as ci_time. In the clean-clone run of commit 0048571 the sign-off took 69 minutes on 8 cores, whose CPU minutes went unprinted because of a fault in the script's own sum, mended since. The loop bench costs most, because the settling run needs about 120 reference cycles after its 30 ps step to settle at every corner, at 6 to 15 CPU s a cycle, of which the dzpump's standard cells and follower take 40 % and the converter took 19 % before it was folded into the divider model (design notes 13.3). Its runs go side by side, so its wall time is that of the tuning, the probe and the settling run.

@@ -304,6 +304,9 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
 13.4 Faults rerunning whole benches at three corners
    The no_deadzone_delay, pump_mirror and spur_load_modulation faults reran their benches at tt, slow and fast, about 50 CPU minutes together. Each now fails a row that repeats its own at tt alone (deadzone_up_typical, cold_lock_typical, reference_spur_typical), one run of its bench.
 
+13.5 Wakes from FAIL
+   With standby ignored in FAIL, the relock case's second wake found the sequencer still in FAIL in the planted pump_mirror run, whose detector has no lock point, and the harness stopped, so the fault's model bench gave no figure. A wake that finds the sequence out of STANDBY now ends the case, and every wake left counts as one that never settled (1.5 us each).
+
 14. Noise estimate
 ==================
 

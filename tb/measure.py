@@ -99,8 +99,12 @@ async def measure(dut):
             if index:
                 dut.standby.value = 1
                 await harness.run(REENTER)
+                # A sequence in FAIL ignores standby and cannot relock, so every
+                # wake left counts as one that never settled.
                 if harness.state() != ASLEEP:
-                    raise RuntimeError(f"the sequencer is not back in STANDBY before wake {index}")
+                    rows += [{"phase": later / PHASES, "wake_s": None, "relock_us": None, "locked": False}
+                             for later in range(index, PHASES)]
+                    break
             loop = copy.deepcopy(asleep)
             loop.start_time, loop.count = harness.now(), 0
             loop.wake_phase = index / PHASES
