@@ -41,6 +41,7 @@ rck     ck_src  ck_ref  50
 
 xdut    vcop vcon ck_ref en ibias vtune vdd vss sspd
 
+.save i(vvt) i(vtp) i(vtn) v(vcop)
 .options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-18
 
 .control
@@ -64,6 +65,11 @@ let ttank  = 0
 * current, the bracket holds a stable lock point, where the current rises with
 * tz. The pump's linear range is only a few ps wide, so gain-based steps crawl
 * across its saturated range.
+*
+* Each pass runs toward tstop but halts at tlast, and the pass that locks
+* resumes to tstop as the measured run. The third period then follows the same
+* operating point and course as in a run of its own, and no pass repeats.
+* The stop goes after each reset, because reset clears it.
 let tz      = tfall + 50e-12
 let tol     = 0.1e-6
 let step    = 12e-12
@@ -82,7 +88,8 @@ while pass < npass
   let const.ttank = shifted - tvco*floor(shifted/tvco)
   alterparam ttank = $&ttank
   reset
-  tran 2p $&tlast 0 2p
+  stop when time ge $&tlast
+  tran 2p $&tstop 0 2p
   let imean = 1
   meas tran imean avg i(vvt) from=$&tref to=$&tlast
   if imean > 0.5
@@ -137,8 +144,8 @@ end
 * the clock edge, next to the switching, so the kick windows below hold it.
 let after = tz - tfall - 20e-12
 let tz = tfall + 20e-12 + after - tvco*floor(after/tvco)
-reset
-tran 2p $&tstop 0 2p
+delete all
+resume
 let imean = 1
 meas tran imean avg i(vvt) from=$&tlast to=$&tstop
 if imean > 0.5

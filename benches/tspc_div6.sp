@@ -85,6 +85,24 @@ xfl2 xdiv.qb2 lo2 0   0   sg13_lv_nmos w=0.5u l=0.13u
 * at slow and -40 C, so the deck keeps the plain search.
 .options rshunt=1e12
 
+* ------------------------------------------------------------------------------
+* Saved vectors
+* ------------------------------------------------------------------------------
+* Only the vectors the measurements read are kept. A new measurement needs its
+* nodes added here.
+.save v(f2p)         v(ck)          v(fb400)       v(clk_fb4)     v(q0)          v(q1)
++     i(vc2c)        i(vdiv6)       i(vdiv4)
++     v(xc2c.gp)     v(xc2c.p1)     v(xc2c.p2)     v(xc2c.p3)     v(xc2c.b)
++     v(xc2c.gn)     v(xc2c.n1)
++     v(xdiv.x0)     v(xdiv.x1)     v(xdiv.x2)     v(xdiv.y0)     v(xdiv.y1)     v(xdiv.y2)
++     v(xdiv.qb0)    v(xdiv.qb1)    v(xdiv.qb2)    v(xdiv.q0)     v(xdiv.q1)     v(xdiv.q2)
++     v(xdiv.a0)     v(xdiv.a1)     v(xdiv.a2)     v(xdiv.w0)     v(xdiv.w1)     v(xdiv.w2)
++     v(xdiv.s0)     v(xdiv.s1)     v(xdiv.s2)     v(xdiv.t0)     v(xdiv.t1)     v(xdiv.t2)
++     v(xdiv.d0)     v(xdiv.h)      v(xdiv.e)      v(xdiv.outb)
++     v(xdiv4.x0)    v(xdiv4.x1)    v(xdiv4.y0)    v(xdiv4.y1)    v(xdiv4.qb0)   v(xdiv4.qb1)
++     v(xdiv4.a0)    v(xdiv4.a1)    v(xdiv4.s0)    v(xdiv4.s1)    v(xdiv4.t0)    v(xdiv4.t1)
++     v(xdiv4.w0)    v(xdiv4.w1)    v(xdiv4.outb)
+
 .control
 set num_threads=1
 
@@ -121,7 +139,32 @@ let lv_max       = 0
 while state < 8
   alterparam state = $&state
   reset
+
+  * run to the fifth output edge
+  * Only the first state reads the whole run. The others read nothing past
+  * their fifth output edge from the first clock edge, so their run halts at
+  * the first check, every 50 points, that has passed it. Edges are counted
+  * from just after the probe time, so the count never runs ahead of the
+  * measures. A halted run has the same course as a whole one up to there.
+  * The stop goes after each reset, because reset clears it.
+  if state > 0
+    stop after 50
+  end
   tran 8p 15.5n 0 8p
+  while state > 0
+    let points = length(time)
+    let clock  = (v(ck) gt half) * (time gt release)
+    let origin = vecmin(time + 1 - clock) - 10e-12
+    let level  = v(fb400) gt half
+    let rising = level[1,points-1] * (1 - level[0,points-2]) * (time[1,points-1] gt origin)
+    if mean(rising)*(points - 1) > edges - 0.5 | time[points-1] > 15.499e-9
+      break
+    end
+    delete all
+    let stop_point = points + 50
+    stop after $&stop_point
+    resume
+  end
 
   * forced state still held at the first rising clock edge
   let bit0 = floor(state/4)
