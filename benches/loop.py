@@ -82,11 +82,9 @@ WHOLE_MAX      = 160
 QUIET_PS       = 0.5
 QUIET_DRIFT    = 0.05
 
-# A run counts as settled once its last 21 errors meet the lock rows with
-# margin (4 of 5 ps, half the drift). The 30 ps step undershoots by about
-# 3.6 ps and creeps back with the filter's zero for another 40 cycles, which
-# a 2.5 ps bound would wait out at 6 to 15 CPU s a cycle.
-SETTLED_PS     = 4.0
+# A run counts as settled at half the limits of the lock rows, so that its
+# figures meet them with margin.
+SETTLED_PS     = 2.5
 SETTLED_DRIFT  = 0.05
 
 # The pump input and the hold capacitors float at DC whenever the sampler

@@ -96,6 +96,20 @@ Iqcoil  cq_n cq_p sin(0 1m 9.6e9)
 * current here is a microampere or more.
 .options method=trap rshunt=1e9 gmin=1e-9 abstol=1e-9
 
+* ------------------------------------------------------------------------------
+* Saved vectors
+* ------------------------------------------------------------------------------
+* Only the vectors the measurements read are kept. A new measurement needs its
+* nodes added here.
+.save v(tankp)            v(tankn)            v(cq_p)             v(cq_n)
++     v(vdd25o)           i(vdd25o)           v(ib_vco)
++     v(xvco.xcore.tail)  v(xvco.xcore.emtail)
++     v(xvco.xcore.basep) v(xvco.xcore.basen)
++     v(xvco.xcore.g5p)   v(xvco.xcore.g5n)
++     v(b0)               v(b1)               v(b2)               v(b3)
++     v(xvco.xcore.xp0)   v(xvco.xcore.xn0)   v(xvco.xcore.xp1)   v(xvco.xcore.xn1)
++     v(xvco.xcore.xp2)   v(xvco.xcore.xn2)   v(xvco.xcore.xp3)   v(xvco.xcore.xn3)
+
 .control
 set wr_vecnames
 let nband   = 16

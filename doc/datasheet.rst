@@ -90,7 +90,7 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit 0048571 (`.ci/run`, which runs `signoff run` on every configuration), whose circuits, benches and model are those of this datasheet, except the logic rows, which come from `signoff sim` runs of the logic and flow benches of this design, and the Kvco row, which comes from the vco deck's runs of commit c2ca55a on the same VCO. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
+The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit 0048571 (`.ci/run`, which runs `signoff run` on every configuration), whose circuits and model are those of this datasheet, except the logic rows, which come from `signoff sim` runs of the logic and flow benches of this design, and the Kvco row, which comes from the vco deck's runs of commit c2ca55a on the same VCO. The dzpump, tspc_div6, sspd_kick and spur benches have since been shortened, and the clean-clone run of commit 8e4f00f, which holds them, gave every figure of that table again to the printed digit except the settled loop figures at tt and slow, which it took with a settling bound since put back (design notes, section 13.6). The vco deck now saves only the vectors that it reads, with every figure bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
 
 The table gives the figures against their limits.
 
@@ -1265,7 +1265,7 @@ Every open row and every part not built yet stands in signoff/pending with its r
 9.1 Sign-off time
 -----------------
 
-The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The table gives each bench's CPU time a corner against the plan's share. The loop and model figures are their own cpu_s, from the clean-clone sign-off run of commit 0048571. The other benches were timed by `/usr/bin/time` around `signoff sim` of each bench at each corner, three at a time on a machine loaded by other simulations to a load average of 9 to 11 on 8 cores, so they read high (the vco at tt took 748 s there and 348 s on an idle machine).
+The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The clean-clone run of commit 8e4f00f took 46 minutes (2769 s for the whole of .ci/run) and 283.8 CPU minutes, against 70 minutes and 425.8 CPU minutes for commit 22ee978. The table gives each bench's CPU time a run against the plan's share. The loop, model, spur and flow figures are their own cpu_s in the run of commit 8e4f00f, which took the settled loop runs at tt and slow with a 4 ps bound since put back (design notes, section 13.6), so their settling runs take about 400 CPU s more with the bench as it stands. The other benches were timed by `/usr/bin/time` around `signoff sim` of the bench as it stands, one run at a time on a machine that other simulations loaded to between 1 and 12, and a `signoff sim` at tt or slow also runs that corner's -40 C point where the bench has one.
 
 .. list-table::
    :header-rows: 1
@@ -1276,55 +1276,45 @@ The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-
      - Plan's share (CPU s a run)
    * - loop
      - tt, slow, fast
-     - 2580, 2587, 3837
+     - 1923, 1929 (4 ps bound), 2976
      - 1200
    * - model
-     - tt, slow, fast, tt and fast at 105 C
-     - 428, 458, 460, 456, 442
+     - tt, slow, fast; each at 105 C
+     - 345, 371, 411; 404, 381, 349
      - 300
    * - vco
-     - tt, slow, fast; slow at -40 C
-     - 748, 758, 1002; 1020
+     - tt with tt at -40 C; slow at -40 C
+     - 1027 for the two; 555
      - 300
    * - quadrature
-     - tt and 20 samples; slow, fast; slow at -40 C
-     - 930; 44, 51; 51
+     - tt with 20 samples and tt at -40 C
+     - 540
      - 30 a sample
    * - tspc_div6
-     - tt, slow, fast; slow at -40 C
-     - 364, 403, 433; 455
-     - 
+     - tt with tt at -40 C; slow with slow at -40 C
+     - 362 for the two; 394 for the two
+     -
    * - dzpump_up, dzpump_dn
-     - tt, slow, fast
-     - 344, 361, 405 and 422, 408, 398
-     - 
+     - tt, fast; tt
+     - 88, 88; 85
+     -
    * - pump_enable
-     - tt, slow, fast
-     - 121, 120, 106
-     - 
-   * - leakage
-     - tt, slow, fast; tt and fast at 105 C
-     - 15, 16, 39; 13, 13
-     - 
-   * - power
      - tt
-     - 45
-     - 
+     - 51
+     -
    * - spur
      - tt, slow, fast
-     - 300, 305, 286
+     - 207, 211, 208
      - 180
    * - flow
      - once
-     - 717
+     - 424
      - 600
-   * - logic
-     - once
-     - 97
-     - 120
    * - sspd_kick (signoff/sspd.toml)
-     - tt, slow, fast
-     - 89, 105, 62
-     - 
+     - tt
+     - 36
+     -
 
-The sign-off does not fit its aim, and stands on the pending list as ci_time. In the clean-clone run of commit 0048571 the sign-off took 69 minutes on 8 cores, whose CPU minutes went unprinted because of a fault in the script's own sum, mended since. The loop bench costs most, because the settling run needs about 120 reference cycles after its 30 ps step to settle at every corner, at 6 to 15 CPU s a cycle, of which the dzpump's standard cells and follower take 40 % and the converter took 19 % before it was folded into the divider model (design notes 13.3). Its runs go side by side, so its wall time is that of the tuning, the probe and the settling run.
+The sign-off does not fit its aim, and stands on the pending list as ci_time. The loop bench at fast sets the wall time, because its settling run needs about 115 reference cycles after its 30 ps step to meet the drift bound at 10 to 15 CPU s a cycle, and the faults (296 s) follow the whole spec phase. In the settling deck the dzpump's cells and follower take 46 % of a cycle and the CML drivers with their trees 23 % (design notes, section 13.6). Between the runs of commits 22ee978 and 8e4f00f the loop and model benches were listed first in the configuration, and the sign-off started their runs first, and the dzpump, tspc_div6, sspd_kick and spur benches were shortened (design notes, section 13.7). The sign-off went from 70 to 46 minutes.
+
+Within the loop bench the settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side, so its wall time is that of the tuning, the probe and the settling run.

@@ -308,10 +308,10 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
    With standby ignored in FAIL, the relock case's second wake found the sequencer still in FAIL in the planted pump_mirror run, whose detector has no lock point, and the harness stopped, so the fault's model bench gave no figure. A wake that finds the sequence out of STANDBY now ends the case, and every wake left counts as one that never settled (1.5 us each).
 
 13.6 Settling run after the 30 ps step
-   The settling run waited until its last 21 errors sat within 2.5 ps, half the lock row, which took about 100 cycles after the 30 ps step at every corner. The step undershoots by about 3.6 ps and creeps back with the filter's zero at about 0.05 ps a cycle, so the bound held the run about 40 cycles after the loop met both lock rows. A 20 ns slice of the tt run takes 47.8 CPU s at the 10 ps step bound (2242 points, none rejected), of which the dzpump's cells and follower take 22 s and the CML drivers with their trees 11 s. KLU takes off 8 % there, and fails some top-level operating points. The run now ends once the window sits within 4 ps with at most 0.05 ps of drift a cycle, which ends the tt run of commit 0048571 at its 62nd edge after the step instead of the 103rd (from the recorded run in the model check's test data).
+   The settling run waits until its last 21 errors sit within 2.5 ps with at most 0.05 ps of drift a cycle, half the lock rows, which takes about 100 cycles after the 30 ps step at every corner. The step undershoots by 3.6 ps (tt) to 4.0 ps (fast) and creeps back with the filter's zero at 0.05 to 0.07 ps a cycle. A 20 ns slice of the tt run takes 47.8 CPU s at the 10 ps step bound (2242 points, none rejected), of which the dzpump's cells and follower take 22 s and the CML drivers with their trees 11 s. KLU takes off 8 % there, and fails some top-level operating points. A 4 ps bound ended the tt and slow runs 40 cycles earlier (585 and 609 CPU s) in the clean-clone run of commit 8e4f00f, but fast, the longest bench of the sign-off, waited on its drift bound to the same edge as before (1340 CPU s), so the sign-off's wall time did not move, and the residual read the undershoot (3.565 and 2.904 ps against 2.448 and 2.455). The 2.5 ps bound stands.
 
 13.7 Block benches that repeat their runs
-   The dead-zone bench bisected each side over 7 transients of 6.6 ns, of which device evaluation takes 85 %. Each probe is now aimed from the charges already measured, on the offsets that bisection would probe, and the search takes 3 transients at tt and fast. The divide-by-6 bench ran all eight start states for 15.5 ns, while seven of them are read only up to their fifth output edge. Those now stop there. The sampler's kick bench ran its lock search and then the measured run again from its operating point, and the pass that locks now runs on as the measured run. Every figure of the three benches is unchanged in the runs made (signoff sim of dzpump_up at tt and fast, dzpump_dn at tt, tspc_div6 at tt and slow with their -40 C points, sspd_kick at tt). KLU moved the figures of the kick, dead-zone and power benches and failed every operating point of the divide-by-6 bench, and is used in the spur bench alone, whose figures it leaves unchanged at tt, slow and fast.
+   The dead-zone bench bisected each side over 7 transients of 6.6 ns, of which device evaluation takes 85 %. Each probe is now aimed from the charges already measured, on the offsets that bisection would probe, and the search takes 3 transients at tt and fast. The divide-by-6 bench ran all eight start states for 15.5 ns, while seven of them are read only up to their fifth output edge. Those now stop there. The sampler's kick bench ran its lock search and then the measured run again from its operating point, and the pass that locks now runs on as the measured run. Every figure of the three benches is unchanged in the runs made (signoff sim of dzpump_up at tt and fast, dzpump_dn at tt, tspc_div6 at tt and slow with their -40 C points, sspd_kick at tt). The vco deck saves only the 25 vectors that it reads, 3 to 9 % faster with every figure bit-identical at tt, tt -40 C and slow -40 C. KLU moved the figures of the kick, dead-zone, power, quadrature and model fit decks, failed every operating point of the divide-by-6 bench and 4 of the 37 vco points at slow -40 C, and is used in the spur bench alone, whose figures it leaves unchanged at tt, slow and fast.
 
 14. Noise estimate
 ==================
