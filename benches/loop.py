@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import loopmeasure  # noqa: E402
-from model.fit import OP_START, trouble  # noqa: E402
+from model.fit import OP_START, SUPPLIES, SimulationError, ngspice, trouble  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop and run constants
@@ -591,6 +591,13 @@ def tune(bench):
 MODELS = ROOT / "benches" / "behavioural" / "loop_models.spice"
 PHASE  = "vco_phase"
 
+# The helper pump with its logic held, for the settling run. Standard-cell
+# outputs go by the kit's Liberty pin names.
+HELPER       = "dzpump"
+HELPER_OFF   = "dzpump_off"
+CELL_OUTPUTS = ("X", "Y", "Q", "Q_N")
+LEVEL_AGREE  = 0.01
+
 
 def tank_lines(top, tuning, curve, control=None):
     """The oscillator as an excess-phase source behind the measured tank capacitance.
@@ -680,23 +687,92 @@ def divider_lines(instance, top, fit):
     return lines
 
 
-def behavioural_top(top, tuning, fits):
-    """The top level with the oscillator and dividers replaced by models, every other block kept.
+def behavioural_top(top, tuning, fits, helper):
+    """The top level with the oscillator and dividers replaced by models, the loop's other blocks kept.
 
     The converter ahead of the feedback divide-by-6 is part of that stage's
-    model, which is clocked by the CML pair itself.
+    model, which is clocked by the CML pair itself. The output drivers are
+    left out: the divider models drive them from ideal sources, so the loop
+    cannot see them, and their bias outputs stay open as those of the
+    modelled dividers do. The helper pump, off while the loop is locked,
+    stands as helper, its devices with its logic held (helper_off).
     """
     body = []
     for instance in top.instances:
-        if instance.cell == "cml2cmos":
+        if instance.cell in ("cml2cmos", "cml_driver"):
             continue
         if instance.cell == "vco":
             body += tank_lines(top, tuning, tuning.curve())
         elif instance.cell == "cml_div2" or instance.cell in DIVIDERS:
             body += divider_lines(instance, top, fits[instance.name])
+        elif instance.cell == HELPER:
+            body.append(Instance(instance.name, instance.nets, HELPER_OFF, instance.params).line())
         else:
             body.append(instance.line())
-    return f".include {MODELS}\n" + top.subckt("pinsampler_settling", body)
+    return f".include {MODELS}\n" + helper + top.subckt("pinsampler_settling", body)
+
+
+def helper_off(bench, vtune):
+    """The helper pump with fll_en low, as the locked loop meets it, as a subcircuit HELPER_OFF.
+
+    With en low the helper's logic holds every net that it drives into the
+    pump, whatever up and dn do. Its devices reached from vtune and ibias
+    without passing a net that a standard cell drives (switches, tails,
+    mirrors, the dummy follower and their capacitors) stay as drawn, and
+    each such net that they or the ports meet stands as a source at its
+    level. The levels come from two operating points of the helper with en
+    low and clr high (as controls() sets them), up and dn both low and both
+    high: a net that moves between them by more than LEVEL_AGREE of vdd, or
+    that sits further than that from a rail, fails the run.
+    """
+    folder, header, netlist, top = bench
+    cells = subcircuits(Path(netlist).read_text())
+    if HELPER not in cells:
+        raise SpiceError(f"the netlist holds no {HELPER}")
+    ports, body = cells[HELPER]
+    logic, devices = [], []
+    for line in body:
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() != "x" or len(plain) < 2:
+            raise SpiceError(f"unexpected element in {HELPER}: {line}")
+        outputs = [net for net, pin in zip(plain[:-1], cells.get(plain[-1], ([], []))[0]) if pin in CELL_OUTPUTS]
+        (logic if outputs else devices).append((line, plain[:-1], outputs))
+    driven = {net for _, _, outputs in logic for net in outputs}
+    reached, kept = {"vtune", "ibias"}, []
+    while True:
+        joining = [item for item in devices if item not in kept and reached & set(item[1])]
+        if not joining:
+            break
+        kept += joining
+        reached |= {net for _, nets, _ in joining for net in nets} - driven - {"vdd", "vss"}
+    held = sorted(({net for _, nets, _ in kept for net in nets} | set(ports)) & driven)
+
+    levels = []
+    for level in ("0", "{vdd}"):
+        try:
+            text = ngspice(folder, "helper_off", header, netlist,
+                           SUPPLIES + f"vup up 0 {level}\nvdn dn 0 {level}\nvtune vtune 0 {vtune:.6f}\n"
+                           f"xhelper up dn off on vtune flag ib_dz vdd 0 {HELPER}\n", "op\nprint all")
+        except SimulationError as error:
+            raise SpiceError(str(error)) from None
+        found = dict(re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", text))
+        try:
+            levels.append({net: float(found[f"xhelper.{net}" if net not in ports else net]) for net in held})
+        except (KeyError, ValueError) as error:
+            raise SpiceError(f"helper_off: no level for {error} in the operating point") from None
+    vdd = float(re.search(r"(?m)^vdd = (\S+)$", text).group(1))
+    for net in held:
+        low, high = levels[0][net], levels[1][net]
+        if abs(high - low) > LEVEL_AGREE * vdd or min(abs(low), abs(low - vdd)) > LEVEL_AGREE * vdd:
+            raise SpiceError(f"helper_off: {net} is not held by en ({low:.3f} V with up and dn low, "
+                             f"{high:.3f} V with both high)")
+    lines = [f".subckt {HELPER_OFF} {' '.join(ports)}",
+             f"* {HELPER} with en low, written by benches/loop.py: its devices on vtune and ibias as drawn,",
+             f"* {len(logic)} standard cells as the {len(held)} levels that en holds"]
+    lines += [item[0] for item in devices if item in kept]
+    lines += [f"v{net}_held {net} vss {levels[0][net]:.6f}" for net in held]
+    return "\n".join(lines + [f".ends {HELPER_OFF}"]) + "\n"
 
 
 def vco_ratios(top):
@@ -1081,7 +1157,7 @@ class Settling:
     cpu: float
 
 
-def settling(bench, tuning, fits, detector_fit, delay, plan, name="settling"):
+def settling(bench, tuning, fits, helper, detector_fit, delay, plan, name="settling"):
     """Model oscillator and dividers with every other block on transistors, stepped from lock.
 
     The run starts in lock from its operating point. Once the first whole
@@ -1099,7 +1175,7 @@ def settling(bench, tuning, fits, detector_fit, delay, plan, name="settling"):
     theta = (math.pi - 2 * math.pi * F_TARGET * (first - detector_fit.lock_timing)) % (2 * math.pi)
     stop = SETTLE_START + (PRE_MAX + POST_MAX + 2 * COMPARE_EDGES + 8) * T_REF
     deck = (supplies() + reference(SETTLE_START, stop) + controls(tuning.band, sspd_on=True)
-            + behavioural_top(top, tuning, fits) + instantiate(top, "pinsampler_settling")
+            + behavioural_top(top, tuning, fits, helper) + instantiate(top, "pinsampler_settling", trees=False)
             + f".ic {filter_holds(top, tuning.lock_vtune())} {sampler_holds(top, tuning.vcm)}"
             + f" v({TOP}{PHASE}_excess)={theta:.6f}\n")
     saves = [top.vco_signal(), top.sample_signal(), "v(vtune)"]
@@ -1178,7 +1254,11 @@ def settling(bench, tuning, fits, detector_fit, delay, plan, name="settling"):
 # ------------------------------------------------------------------------------
 
 class ModelFit:
-    """model.fit at this corner, the model bench's own decks and code, in a process beside the runs."""
+    """model.fit at this corner, the model bench's own decks and code, in a process beside the runs.
+
+    Its runs start in lock and stay there, so the fit leaves out the VCO
+    restart and the helper (model.fit --locked), which the model then refuses.
+    """
 
     def __init__(self, header, netlist, folder):
         self.folder = folder / "model"
@@ -1188,8 +1268,9 @@ class ModelFit:
         self.log = self.folder / "fit.log"
         corner, temp = os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_TEMP", "27")
         command = [sys.executable, "-m", "model.fit", str(header), str(netlist), str(self.folder),
-                   "--out", str(self.out),
-                   "--generated-by", f"model.fit in benches/loop.py at {corner}, {temp} C, folder {self.folder}"]
+                   "--out", str(self.out), "--locked",
+                   "--generated-by", f"model.fit --locked in benches/loop.py at {corner}, {temp} C, "
+                                     f"folder {self.folder}"]
         with open(self.log, "w") as stream:
             self.process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
         progress(f"model fit: running beside the transistor runs, log {self.log}")
@@ -1398,11 +1479,15 @@ def two_runs(bench, tuning, detector_fit, fitting):
     fits |= tspc_fits(bench, fits)
     figure("tspc_fit_cpu_s", cpu_seconds() - before, 0)
 
+    progress("helper pump: its levels with en low")
+    helper = helper_off(bench, tuning.lock_vtune())
+
     progress("settling and step runs: beside the rest of the ten-cycle run")
     with ThreadPoolExecutor(max_workers=3) as pool:
         ten = pool.submit(ten_cycles, start, top)
-        steps = pool.submit(settling, bench, tuning, fits, detector_fit, delay, ["small", "frequency"], "steps")
-        result = settling(bench, tuning, fits, detector_fit, delay, ["step"])
+        steps = pool.submit(settling, bench, tuning, fits, helper, detector_fit, delay, ["small", "frequency"],
+                            "steps")
+        result = settling(bench, tuning, fits, helper, detector_fit, delay, ["step"])
         columns = ten.result()
         stepped = steps.result()
     counted = counted_cycles(top, columns, start.first, result.lock_timing)
@@ -1437,8 +1522,8 @@ def two_runs(bench, tuning, detector_fit, fitting):
     figure("power_mw", counted["power"], 2)
     figure("ten_cycle_cpu_s", start.session.cpu, 0)
 
-    print("settling run: behavioural VCO and dividers, every other block on transistors, "
-          f"a {STEP * 1e12:.0f} ps step from lock")
+    print("settling run: behavioural VCO and dividers, the helper pump with its logic held, no output drivers, "
+          f"every other block on transistors, a {STEP * 1e12:.0f} ps step from lock")
     figure("settling_pre_step_drift_ps_per_cycle", abs(result.pre_drift) * 1e12, 4)
     figure("settling_step_ps", errors[after][0] * 1e12, 2)
     figure("settling_time_ns", settle_time * 1e9, 1)

@@ -580,10 +580,10 @@ The runs at 105 C of tt and fast give 0.0873 and 0.0968 ps. Slow is the worst co
 The loop bench runs shorter runs at each corner in place of the whole transistor loop, which took 45 CPU minutes at tt. They start from a band search and a Vtune found by secant steps on the oscillator with its real loads, and from an operating point solved with Vtune and the filter's zero node held by .ic and the dividers in reset, without uic.
 
 * The ten-cycle run holds every block on transistors and starts in lock with a 30 ps timing error. Its first reference period, with the sampler pump still off, is the probe of the top level. The run then counts the VCO cycles over ten reference cycles and the share of the error that the loop has removed, and gives the power of both supplies over those cycles.
-* The settling run keeps every block on transistors except the oscillator and the dividers. The oscillator is a phase-domain model behind the tank's capacitance, with the bench's own tuning curve, offset, swing and common mode refitted on the probe. The CML dividers follow the VCO phase with the edges and levels of the probe, and the TSPC stages are Johnson counters with the delays of their own short run, the divide-by-6 stage clocked by its CML pair through the delay of cml2cmos and itself. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift and the cycle count.
+* The settling run keeps the loop's blocks on transistors (refbuf, sspd, loopfilter, vtmon, bias and pfd) except the oscillator and the dividers, and leaves out what the locked loop cannot see. The output drivers are left out with their clock trees, because the divider models drive them from ideal sources; their bias outputs stay open, as those of the modelled dividers do. The helper pump is off in lock (fll_en low), so its switches, tails, mirrors, dummy follower and capacitors stay as drawn and its 31 standard cells stand as the 9 levels that en holds; the bench reads those levels from two operating points of the helper, with up and dn both low and both high, and fails if any of them moves or sits off a rail. The oscillator is a phase-domain model behind the tank's capacitance, with the bench's own tuning curve, offset, swing and common mode refitted on the probe. The CML dividers follow the VCO phase with the edges and levels of the probe, and the TSPC stages are Johnson counters with the delays of their own short run, the divide-by-6 stage clocked by its CML pair through the delay of cml2cmos and itself. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift and the cycle count.
 * The step run is the same deck. Once it has settled it steps the reference by 5 ps, inside the detector's linear range, and 10 edges later the model VCO by 5 MHz.
 
-The settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side. The model is fitted by model.fit, the decks and code of the model bench, at the bench's corner, so that the model check covers the fit that makes the model rows. The model runs through each step from lock with the run's first error and meets every later event as the run did. Over the 10 edges after each step, the largest difference between the model's and the run's timing error, each taken from its own error just ahead of the step, is given in percent of what the run has taken out of the open-loop error by the last edge. The distance between the model's lock timing and the run's is given in percent of a quarter VCO period, the distance from the lock point to the detector's peak. model_error_pct is the worst of the four. A loop of 0.7 or 1.3 times the gain reads 25 to 30 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py), and the lock timings of the two, the timing of the sampling edge against the VCO's rising crossing, are printed.
+The settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side. The model is fitted by model.fit, the decks and code of the model bench, at the bench's corner, so that the model check covers the fit that makes the model rows. The runs start in lock and stay there, so the fit leaves out the oscillator's restart and the helper (model.fit --locked), and the model refuses a VCO restart or an enabled helper on such a fit (tests/test_model.py). The model runs through each step from lock with the run's first error and meets every later event as the run did. Over the 10 edges after each step, the largest difference between the model's and the run's timing error, each taken from its own error just ahead of the step, is given in percent of what the run has taken out of the open-loop error by the last edge. The distance between the model's lock timing and the run's is given in percent of a quarter VCO period, the distance from the lock point to the detector's peak. model_error_pct is the worst of the four. A loop of 0.7 or 1.3 times the gain reads 25 to 30 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py), and the lock timings of the two, the timing of the sampling edge against the VCO's rising crossing, are printed.
 
 The table below gives the loop bench's runs in the clean-clone sign-off run of commit 0048571, with the extracted sampler and the other blocks as schematics. The CPU figures were taken with the sign-off's other benches running beside them on 8 cores.
 
@@ -1195,7 +1195,7 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
    * - pump_enable
      - deck
      - sspd, refbuf, loopfilter and bias with zero input while the pump is enabled
-     - pump_enable_step
+     - pump_enable_step, pump_enable_typical
    * - leakage
      - deck
      - standby operating point with every block's vtune pin on its own source, at 0.2, 0.6 and 1.0 V
@@ -1211,7 +1211,7 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
    * - model
      - command
      - the fit of section 7 at the corner, the RTL on the model from reset, the linear loop, the noise estimate of section 4.2, and at tt the fit held to the loop bench's stepped runs recorded at tt (tests/cases/settling_tt.json)
-     - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin, jitter, jitter_stretch, model_agreement_recorded, cold_lock_typical
+     - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin, jitter, jitter_stretch, model_agreement_recorded
    * - spur
      - command
      - vcocore with the coil, the switching sspd and its dummy, refbuf through 50 ohm, loopfilter, bias and the cml_div2 load, as a closed sub-sampling loop started near lock; sidebands at fref from the tank's zero crossings, and Vtune ripple through the measured Kvco
@@ -1231,7 +1231,7 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
 
 The logic bench runs the RTL under cocotb on Icarus around the loop model with its typical parameters (model/nominal.json, written by the fit). Its cases are cold lock at 392, 400 and 408 MHz, relock, standby during SEARCH, a reference beyond reach on each side, an FLL time-out, standby pulses in FAIL and a restart, a stopped reference, a vtmon loss, a band step, a reference step across the range, repeated losses of lock from a slipping feedback count, handover, the Gray crossing with the low bits delayed against the upper bits, a sweep of the feedback offset in lock and the register bus. The reset test checks that no output is unknown after reset.
 
-The planted faults are patches that the sign-off applies to a copy of the tree. Each must fail its row. A fault reruns its row's bench at every corner of the row, so each circuit fault fails a row that repeats its own at tt alone (deadzone_up_typical, cold_lock_typical, reference_spur_typical). The fit slip fails the model bench's fit held to the recorded stepped runs, not model_agreement itself, whose fault would rerun the loop bench at three corners, and it stands on the pending list so.
+The planted faults are patches that the sign-off applies to a copy of the tree. Each must fail its row. A fault reruns its row's bench at every corner of the row, so each circuit fault fails a row that repeats its own at tt alone (deadzone_up_typical, pump_enable_typical, reference_spur_typical). The fit slip fails the model bench's fit held to the recorded stepped runs, not model_agreement itself, whose fault would rerun the loop bench at three corners, and it stands on the pending list so.
 
 .. list-table::
    :header-rows: 1
@@ -1246,8 +1246,8 @@ The planted faults are patches that the sign-off applies to a copy of the tree. 
      - the band search's comparison inverted
      - logic_bench
    * - pump_mirror
-     - the sink mirror of the sampler pump at twice its width, in the schematic and the layout alike, which removes the lock point
-     - cold_lock_typical
+     - the sink mirror of the sampler pump at twice its width, in the schematic and the layout alike, which removes the lock point and pulls Vtune when the pump is enabled with zero input
+     - pump_enable_typical
    * - hold_cap_net (signoff/sspd.toml)
      - the top plate of the hold capacitor CHP wired to the dummy's hold node in the layout
      - LVS

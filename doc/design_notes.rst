@@ -302,7 +302,7 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
    The settling run needed the ten-cycle run's tank refit and divider fits, so the loop bench ran the two one after the other, 50 minutes at fast. The CML divider fits and the tank refit now come from the probe of the top level that starts the ten-cycle run, the TSPC stages from their own short run with cml2cmos folded into the divide-by-6 model, and the settling run, a run of the same deck with the small and frequency steps, the rest of the ten-cycle run and the model fit go on side by side.
 
 13.4 Faults rerunning whole benches at three corners
-   The no_deadzone_delay, pump_mirror and spur_load_modulation faults reran their benches at tt, slow and fast, about 50 CPU minutes together. Each now fails a row that repeats its own at tt alone (deadzone_up_typical, cold_lock_typical, reference_spur_typical), one run of its bench.
+   The no_deadzone_delay, pump_mirror and spur_load_modulation faults reran their benches at tt, slow and fast, about 50 CPU minutes together. Each now fails a row that repeats its own at tt alone (deadzone_up_typical, cold_lock_typical, reference_spur_typical), one run of its bench. pump_mirror has since moved to pump_enable_typical (section 13.8).
 
 13.5 Wakes from FAIL
    With standby ignored in FAIL, the relock case's second wake found the sequencer still in FAIL in the planted pump_mirror run, whose detector has no lock point, and the harness stopped, so the fault's model bench gave no figure. A wake that finds the sequence out of STANDBY now ends the case, and every wake left counts as one that never settled (1.5 us each).
@@ -312,6 +312,9 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
 
 13.7 Block benches that repeat their runs
    The dead-zone bench bisected each side over 7 transients of 6.6 ns, of which device evaluation takes 85 %. Each probe is now aimed from the charges already measured, on the offsets that bisection would probe, and the search takes 3 transients at tt and fast. The divide-by-6 bench ran all eight start states for 15.5 ns, while seven of them are read only up to their fifth output edge. Those now stop there. The sampler's kick bench ran its lock search and then the measured run again from its operating point, and the pass that locks now runs on as the measured run. Every figure of the three benches is unchanged in the runs made (signoff sim of dzpump_up at tt and fast, dzpump_dn at tt, tspc_div6 at tt and slow with their -40 C points, sspd_kick at tt). The vco deck saves only the 25 vectors that it reads, 3 to 9 % faster with every figure bit-identical at tt, tt -40 C and slow -40 C. KLU moved the figures of the kick, dead-zone, power, quadrature and model fit decks, failed every operating point of the divide-by-6 bench and 4 of the 37 vco points at slow -40 C, and is used in the spur bench alone, whose figures it leaves unchanged at tt, slow and fast.
+
+13.8 Blocks in the settling deck that the loop cannot see
+   The settling deck held the two output drivers with their clock trees, which the divider models feed from ideal sources, and the helper pump's 31 standard cells, which fll_en low holds still in lock. Neither moves anything that the loop sees, and together they took half of a cycle: a 20 ns slice at tt from the operating point took 51.9 CPU s, 42.6 s without the drivers and 25.4 s without the helper's logic as well, with the sampled timing of its 8 edges within 0.09 ps of the whole deck. They also put the 0.1 to 0.5 ps timing jumps into the step run at fast that held model_agreement at 20.0 %. The settling and step runs now leave the drivers and trees out, and hold the helper's logic at the levels that the bench reads from two operating points of the helper (up and dn both low, both high). In signoff sim of the loop bench at tt and fast, the settling runs took 340 and 387 CPU s against 795 and 1320, the step runs 114 and 134 against 290 and 414, the step run at fast lost its jumps, and model_agreement read 7.2 % (tt) and 6.2 % (fast). The loop bench's model fit leaves out the oscillator's restart and the helper, which a run that stays in lock does not read (model.fit --locked). The pump_mirror fault, which cold lock at tt caught through a model bench run, fails pump_enable_typical (76.0 mV against 5 mV at tt, signoff sim of the pump_enable bench on a patched copy), one run of a 76 CPU s bench.
 
 14. Noise estimate
 ==================

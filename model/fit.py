@@ -46,6 +46,7 @@ TAU_RANGE     = (20e-12, 100e-9)
 HELPER_FIRST  = 455e-12
 HELPER_STEP   = 150e-12
 HELPER_CYCLES = 7
+NOT_FITTED_LOCKED = ("restart", "helper")
 CHARGE_FLOOR  = 2e-15
 LEAK_VTUNE    = (0.2, 0.6, 1.0)
 FILTER_VTUNE  = (0.2, 1.0)
@@ -926,8 +927,14 @@ def fit_restart(time, value, f_reference, tau, window=RESTART_WINDOW, step=VCO_S
 # Whole corner
 # ------------------------------------------------------------------------------
 
-def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, report=None):
-    """Parameters of the corner of header, fitted from block runs in folder."""
+def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, report=None, locked=False):
+    """Parameters of the corner of header, fitted from block runs in folder.
+
+    With locked, only the parts that a loop running in lock reads are
+    fitted: the oscillator's restart and the helper are left out, their
+    fields hold no fit, and notes["not_fitted"] names them, so that the
+    model refuses a VCO restart or an enabled helper (model.loop).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
@@ -957,15 +964,18 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
     amplitude = float(np.interp(lock_vtune, TUNING_GRID, amplitudes[band]))
 
     # oscillator restart, at the tuning point of the swept band next to lock
-    tau = thermal_tau()
-    _, restart_vtune, restart_hz, _ = min((point for point in results if point[0] == band),
-                                           key=lambda point: abs(point[1] - lock_vtune))
-    restart = fit_restart(*measure_restart(header, netlist, folder, band, restart_vtune, bias), restart_hz, tau)
-    restart_times, envelope, restart_error, build, (middle, measured) = restart
-    late = [restart_error * math.exp(-t / tau) for t in (100e-9, 1e-6)]
-    report(f"restart in band {band} at {restart_vtune:.3f} V: tank at {100 * RESTART_BUILT:.0f} % after "
-           f"{build * 1e9:.2f} ns; frequency error {measured * 1e6:+.1f} ppm at {middle * 1e9:.2f} ns, "
-           f"{late[0] * 1e6:+.4f} ppm at 100 ns, {late[1] * 1e6:+.4f} ppm at 1 us")
+    if locked:
+        tau, restart_times, envelope, restart_error, build, middle, measured, late = 0.0, [], [], 0.0, 0.0, 0.0, 0.0, [0.0, 0.0]
+    else:
+        tau = thermal_tau()
+        _, restart_vtune, restart_hz, _ = min((point for point in results if point[0] == band),
+                                               key=lambda point: abs(point[1] - lock_vtune))
+        restart = fit_restart(*measure_restart(header, netlist, folder, band, restart_vtune, bias), restart_hz, tau)
+        restart_times, envelope, restart_error, build, (middle, measured) = restart
+        late = [restart_error * math.exp(-t / tau) for t in (100e-9, 1e-6)]
+        report(f"restart in band {band} at {restart_vtune:.3f} V: tank at {100 * RESTART_BUILT:.0f} % after "
+               f"{build * 1e9:.2f} ns; frequency error {measured * 1e6:+.1f} ppm at {middle * 1e9:.2f} ns, "
+               f"{late[0] * 1e6:+.4f} ppm at 100 ns, {late[1] * 1e6:+.4f} ppm at 1 us")
 
     # blocks on vtune, coil, preset and vtmon
     leakage, curves = measure_vtune_node(header, netlist, folder)
@@ -997,8 +1007,11 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
         raise SimulationError(f"the sampler fit misses by {100 * max(held_error, pump_error):.1f} %")
 
     # helper
-    skews, helper_charges = measure_helper(header, netlist, folder, vdd, bias)
-    deadzone, helper_a, sides = fit_helper(skews, helper_charges)
+    if locked:
+        skews, helper_charges, deadzone, helper_a, sides = [], [], 0.0, 0.0, []
+    else:
+        skews, helper_charges = measure_helper(header, netlist, folder, vdd, bias)
+        deadzone, helper_a, sides = fit_helper(skews, helper_charges)
 
     notes = {
         "tank_amplitude_v": amplitude,
@@ -1015,6 +1028,8 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
         "restart_error_100ns": late[0],
         "restart_error_1us": late[1],
     }
+    if locked:
+        notes["not_fitted"] = list(NOT_FITTED_LOCKED)
     return Parameters(
         corner=corner, temp_c=temp_c,
         tuning_vtune_v=TUNING_GRID.tolist(), tuning_freq_hz=table,
@@ -1038,8 +1053,10 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("--out", required=True)
     parser.add_argument("--generated-by", default="")
+    parser.add_argument("--locked", action="store_true",
+                        help="fit only what a loop in lock reads, leaving out the restart and the helper")
     args = parser.parse_args(argv)
-    params = fit_corner(args.header, args.netlist, args.folder, report=print)
+    params = fit_corner(args.header, args.netlist, args.folder, report=print, locked=args.locked)
     params.generated_by = args.generated_by
     params.save(args.out)
 

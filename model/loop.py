@@ -539,6 +539,11 @@ class Loop:
         vco_on = bool(controls.vco_en and controls.bias_en)
         pump_on = bool(controls.sspd_en and controls.bias_en)
         helper_on = bool(controls.fll_en and controls.bias_en)
+        missing = p.notes.get("not_fitted", ())
+        if helper_on and "helper" in missing:
+            raise ValueError("the helper is enabled, but this parameter set holds no helper fit")
+        if vco_on and not self.vco_running and "restart" in missing:
+            raise ValueError("the VCO restarts, but this parameter set holds no restart fit")
         system = self.system(bool(controls.preset), self.vtune)
 
         # VCO start and stop

@@ -246,6 +246,19 @@ def test_flag_is_sticky_until_cleared():
     assert flags[-1] and not cleared
 
 
+def test_a_fit_for_lock_alone_refuses_the_helper_and_a_restart():
+    params = linear_params(notes={"not_fitted": ["restart", "helper"]})
+    loop = Loop(params)
+    loop.start_locked(7, 0.0)
+    in_lock = loop.cycle(locked(fll_clr=True))
+
+    assert math.isfinite(in_lock.timing_error_s)
+    with pytest.raises(ValueError, match="helper"):
+        loop.cycle(locked(fll_en=True))
+    with pytest.raises(ValueError, match="restart"):
+        Loop(params, vtune_v=0.6).cycle(locked())
+
+
 def test_standby_droop_follows_the_leakage():
     params = linear_params(leak_a=-2e-9)
     loop = Loop(params, vtune_v=0.6)

@@ -21,7 +21,7 @@ pinsampler is a 9.6 GHz sub-sampling PLL with a CML I/Q phase generator, built a
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run of commit 0048571 (`.ci/run`), whose circuits and model are those of this commit, except the logic rows, which come from `signoff sim` runs of this commit's logic and flow benches, and the vco rows' Kvco, which comes from the vco deck's runs of commit c2ca55a (its blocks are unchanged since, and the deck now saves fewer vectors). Commit 0048571 differs from this one in the documents, in two logic cases that now share their start, in the recorded stepped runs of the model check (tests/cases/settling_tt.json), which come from that sign-off run's loop bench at tt, in shorter runs of the dzpump, tspc_div6, sspd_kick and spur benches, and in the vectors that the vco deck saves, which leave its figures bit-identical (signoff sim at tt, tt -40 C and slow -40 C). The clean-clone sign-off run of commit 8e4f00f, which holds those shorter benches, gave every figure of the table again to the printed digit, except the settled loop figures at tt and slow, which it took with a settling bound since put back (design notes, section 13.6). The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers in the settling run only), and the model's agreement from the model of model.fit against the settling and step runs. Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
+Every figure below comes from the clean-clone sign-off run of commit 0048571 (`.ci/run`), whose circuits and model are those of this commit, except the logic rows, which come from `signoff sim` runs of this commit's logic and flow benches, and the vco rows' Kvco, which comes from the vco deck's runs of commit c2ca55a (its blocks are unchanged since, and the deck now saves fewer vectors). Commit 0048571 differs from this one in the documents, in two logic cases that now share their start, in the recorded stepped runs of the model check (tests/cases/settling_tt.json), which come from that sign-off run's loop bench at tt, in shorter runs of the dzpump, tspc_div6, sspd_kick and spur benches, and in the vectors that the vco deck saves, which leave its figures bit-identical (signoff sim at tt, tt -40 C and slow -40 C). The clean-clone sign-off run of commit 8e4f00f, which holds those shorter benches, gave every figure of the table again to the printed digit, except the settled loop figures at tt and slow, which it took with a settling bound since put back (design notes, section 13.6). The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers, the helper pump's logic held at the levels that its enable sets and no output drivers in the settling run only), and the model's agreement from the model of model.fit against the settling and step runs. Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
 
 | Figure | tt | slow | fast | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
