@@ -761,7 +761,10 @@ def helper_off(bench, vtune):
             levels.append({net: float(found[f"xhelper.{net}" if net not in ports else net]) for net in held})
         except (KeyError, ValueError) as error:
             raise SpiceError(f"helper_off: no level for {error} in the operating point") from None
-    vdd = float(re.search(r"(?m)^vdd = (\S+)$", text).group(1))
+    supply = re.search(r"(?m)^vdd = (\S+)$", text)
+    if not supply:
+        raise SpiceError("helper_off: no vdd in the operating point")
+    vdd = float(supply.group(1))
     for net in held:
         low, high = levels[0][net], levels[1][net]
         if abs(high - low) > LEVEL_AGREE * vdd or min(abs(low), abs(low - vdd)) > LEVEL_AGREE * vdd:
@@ -1158,7 +1161,10 @@ class Settling:
 
 
 def settling(bench, tuning, fits, helper, detector_fit, delay, plan, name="settling"):
-    """Model oscillator and dividers with every other block on transistors, stepped from lock.
+    """Model oscillator and dividers, the loop's other blocks on transistors, stepped from lock.
+
+    The deck is behavioural_top: the output drivers are left out and the
+    helper pump stands as helper, its logic held at the levels of en low.
 
     The run starts in lock from its operating point. Once the first whole
     cycle has been sampled, the model VCO's phase is trimmed onto the lock

@@ -90,7 +90,7 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit 0048571 (`.ci/run`, which runs `signoff run` on every configuration), whose circuits and model are those of this datasheet, except the logic rows, which come from `signoff sim` runs of the logic and flow benches of this design, and the Kvco row, which comes from the vco deck's runs of commit c2ca55a on the same VCO. The dzpump, tspc_div6, sspd_kick and spur benches have since been shortened, and the clean-clone run of commit 8e4f00f, which holds them, gave every figure of that table again to the printed digit except the settled loop figures at tt and slow, which it took with a settling bound since put back (design notes, section 13.6). The vco deck now saves only the vectors that it reads, with every figure bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
+The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit 8345e67 (`.ci/run`, which runs `signoff run` on every configuration), whose circuits, benches and model are those of this datasheet, except the logic rows, which come from `signoff sim` runs of the logic and flow benches of this design, and the Kvco row, which comes from the vco deck's runs of commit c2ca55a on the same VCO. The vco deck now saves only the vectors that it reads, with every figure bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
 
 The table gives the figures against their limits.
 
@@ -245,23 +245,23 @@ The table gives the figures against their limits.
      - power
      - extracted
    * - loop settled timing error, last 20 reference cycles (ps)
-     - 2.448
-     - 2.455
-     - 1.619
+     - 2.412
+     - 2.456
+     - 1.613
      - at most 5
      - loop, settling run
      - extracted
    * - timing drift in lock (ps per reference cycle)
-     - 0.0480
+     - 0.0479
      - 0.0436
-     - 0.0431
+     - 0.0490
      - at most 0.1
      - loop, settling run
      - extracted
    * - VCO cycles per reference cycle, last 20 cycles
-     - 24.00047
-     - 24.00041
      - 24.00046
+     - 24.00041
+     - 24.00047
      - 23.99 to 24.01
      - loop, settling run
      - extracted
@@ -275,14 +275,14 @@ The table gives the figures against their limits.
    * - correction of the timing error in ten cycles (%)
      - 28.2
      - 24.2
-     - 29.8
+     - 29.7
      - at least 10
      - loop, ten-cycle run
      - extracted
    * - model against the transistor runs (%)
-     - 6.1
-     - 11.0
-     - 20.0
+     - 7.1
+     - 11.2
+     - 6.2
      - at most 20
      - loop
      - extracted and model
@@ -585,7 +585,7 @@ The loop bench runs shorter runs at each corner in place of the whole transistor
 
 The settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side. The model is fitted by model.fit, the decks and code of the model bench, at the bench's corner, so that the model check covers the fit that makes the model rows. The runs start in lock and stay there, so the fit leaves out the oscillator's restart and the helper (model.fit --locked), and the model refuses a VCO restart or an enabled helper on such a fit (tests/test_model.py). The model runs through each step from lock with the run's first error and meets every later event as the run did. Over the 10 edges after each step, the largest difference between the model's and the run's timing error, each taken from its own error just ahead of the step, is given in percent of what the run has taken out of the open-loop error by the last edge. The distance between the model's lock timing and the run's is given in percent of a quarter VCO period, the distance from the lock point to the detector's peak. model_error_pct is the worst of the four. A loop of 0.7 or 1.3 times the gain reads 25 to 30 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py), and the lock timings of the two, the timing of the sampling edge against the VCO's rising crossing, are printed.
 
-The table below gives the loop bench's runs in the clean-clone sign-off run of commit 0048571, with the extracted sampler and the other blocks as schematics. The CPU figures were taken with the sign-off's other benches running beside them on 8 cores.
+The table below gives the loop bench's runs in the clean-clone sign-off run of commit 8345e67, with the extracted sampler and the other blocks as schematics. The CPU figures were taken with the sign-off's other benches running beside them on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -599,17 +599,17 @@ The table below gives the loop bench's runs in the clean-clone sign-off run of c
      - 2, 0.3965
      - 11, 0.3817
    * - residual, last 20 cycles (ps)
-     - 2.448
-     - 2.455
-     - 1.619
+     - 2.412
+     - 2.456
+     - 1.613
    * - drift (ps per cycle)
-     - 0.0480
+     - 0.0479
      - 0.0436
-     - 0.0431
+     - 0.0490
    * - VCO cycles per reference cycle
-     - 24.00047
-     - 24.00041
      - 24.00046
+     - 24.00041
+     - 24.00047
    * - settled within 5 ps after the 30 ps step (ns), run (ns)
      - 67.1, 292.8
      - 74.7, 287.9
@@ -617,39 +617,39 @@ The table below gives the loop bench's runs in the clean-clone sign-off run of c
    * - ten-cycle count, correction (%)
      - 239.912, 28.2
      - 239.923, 24.2
-     - 239.908, 29.8
+     - 239.908, 29.7
    * - power, ten-cycle run (mW)
      - 71.77
      - 62.06
      - 82.33
    * - lock timing, run and model (ps)
-     - 22.66, 23.36
+     - 22.67, 23.36
      - 33.32, 32.63
-     - 15.49, 16.99
+     - 15.36, 16.99
    * - model error, 30 ps / 5 ps / 5 MHz steps (%)
-     - 3.3 / 4.6 / 6.1
-     - 11.0 / 2.9 / 7.9
-     - 4.9 / 20.0 / 7.3
+     - 2.4 / 5.1 / 7.1
+     - 11.2 / 2.5 / 7.7
+     - 3.0 / 3.4 / 5.9
    * - model error, lock timing (%)
      - 2.7
      - 2.7
-     - 5.8
+     - 6.2
    * - model_error_pct (%)
-     - 6.1
-     - 11.0
-     - 20.0
+     - 7.1
+     - 11.2
+     - 6.2
    * - CPU: tuning, detector, TSPC stages (s)
-     - 165, 43, 65
-     - 146, 44, 61
-     - 198, 42, 68
+     - 113, 39, 48
+     - 96, 35, 37
+     - 141, 37, 50
    * - CPU: ten-cycle, settling, step runs (s)
-     - 541, 994, 351
-     - 541, 1005, 356
-     - 683, 1848, 526
+     - 412, 313, 115
+     - 384, 304, 112
+     - 470, 348, 111
    * - CPU: model fit, whole bench (s)
-     - 334, 2580
-     - 344, 2587
-     - 352, 3837
+     - 168, 1284
+     - 190, 1248
+     - 174, 1424
 
 The figure below shows the lock transient of the tt settling run and the ten-cycle run of that loop bench run (doc/plots/plot_lock.py on their traces).
 
@@ -1265,7 +1265,7 @@ Every open row and every part not built yet stands in signoff/pending with its r
 9.1 Sign-off time
 -----------------
 
-The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The clean-clone run of commit 8e4f00f took 46 minutes (2769 s for the whole of .ci/run) and 283.8 CPU minutes, against 70 minutes and 425.8 CPU minutes for commit 22ee978. The table gives each bench's CPU time a run against the plan's share. The loop, model, spur and flow figures are their own cpu_s in the run of commit 8e4f00f, which took the settled loop runs at tt and slow with a 4 ps bound since put back (design notes, section 13.6), so their settling runs take about 400 CPU s more with the bench as it stands. The other benches were timed by `/usr/bin/time` around `signoff sim` of the bench as it stands, one run at a time on a machine that other simulations loaded to between 1 and 12, and a `signoff sim` at tt or slow also runs that corner's -40 C point where the bench has one.
+The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The clean-clone run of commit 8345e67 took 35 minutes (2155 s for the whole of .ci/run) and 211.5 CPU minutes (the sign-off 210.8), against 46 minutes and 283.8 CPU minutes for commit 8e4f00f and 70 minutes and 425.8 CPU minutes for commit 22ee978. The table gives each bench's CPU time a run against the plan's share. The loop, model, spur and flow figures are their own cpu_s in the run of commit 8345e67. The other benches were timed by `/usr/bin/time` around `signoff sim` of the bench as it stands, one run at a time on a machine that other simulations loaded to between 1 and 12, and a `signoff sim` at tt or slow also runs that corner's -40 C point where the bench has one.
 
 .. list-table::
    :header-rows: 1
@@ -1276,11 +1276,11 @@ The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-
      - Plan's share (CPU s a run)
    * - loop
      - tt, slow, fast
-     - 1923, 1929 (4 ps bound), 2976
+     - 1284, 1248, 1424
      - 1200
    * - model
      - tt, slow, fast; each at 105 C
-     - 345, 371, 411; 404, 381, 349
+     - 345, 352, 324; 320, 313, 292
      - 300
    * - vco
      - tt with tt at -40 C; slow at -40 C
@@ -1299,22 +1299,22 @@ The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-
      - 88, 88; 85
      -
    * - pump_enable
-     - tt
+     - tt (and at tt once more for the pump_mirror fault)
      - 51
      -
    * - spur
      - tt, slow, fast
-     - 207, 211, 208
+     - 166, 171, 183
      - 180
    * - flow
      - once
-     - 424
+     - 413
      - 600
    * - sspd_kick (signoff/sspd.toml)
      - tt
      - 36
      -
 
-The sign-off does not fit its aim, and stands on the pending list as ci_time. The loop bench at fast sets the wall time, because its settling run needs about 115 reference cycles after its 30 ps step to meet the drift bound at 10 to 15 CPU s a cycle, and the faults (296 s) follow the whole spec phase. In the settling deck the dzpump's cells and follower take 46 % of a cycle and the CML drivers with their trees 23 % (design notes, section 13.6). Between the runs of commits 22ee978 and 8e4f00f the loop and model benches were listed first in the configuration, and the sign-off started their runs first, and the dzpump, tspc_div6, sspd_kick and spur benches were shortened (design notes, section 13.7). The sign-off went from 70 to 46 minutes.
+The wall time meets its aim and the CPU time does not, and the CPU aim stands on the pending list as ci_time, out of reach after three recorded attempts (signoff/attempts/ci_time.1.md to ci_time.3.md). The 31 CPU minutes over it lie in runs that the rows read: the loop bench's transistor runs (66 CPU minutes over three corners), the model bench's six fits (32), one of which, slow at temp=105 for the relock rows, repeats the slow corner's run at its own 105 C, the vco bench's 37 oscillator transients a point, and the fit slip's rerun of the model bench. Between the runs of commits 8e4f00f and 8345e67 the settling and step runs left out the output drivers and held the disabled helper's logic (section 5; design notes, section 13.8), the loop bench's model fit left out the restart and the helper, and the pump_mirror fault moved to the pump-enable bench; the spec phase went from 2421 to 1862 s and the faults from 296 to 248 s.
 
-Within the loop bench the settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side, so its wall time is that of the tuning, the probe and the settling run.
+Within the loop bench the settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side, so its wall time is that of the tuning, the probe and the longest of those four.

@@ -314,7 +314,7 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
    The dead-zone bench bisected each side over 7 transients of 6.6 ns, of which device evaluation takes 85 %. Each probe is now aimed from the charges already measured, on the offsets that bisection would probe, and the search takes 3 transients at tt and fast. The divide-by-6 bench ran all eight start states for 15.5 ns, while seven of them are read only up to their fifth output edge. Those now stop there. The sampler's kick bench ran its lock search and then the measured run again from its operating point, and the pass that locks now runs on as the measured run. Every figure of the three benches is unchanged in the runs made (signoff sim of dzpump_up at tt and fast, dzpump_dn at tt, tspc_div6 at tt and slow with their -40 C points, sspd_kick at tt). The vco deck saves only the 25 vectors that it reads, 3 to 9 % faster with every figure bit-identical at tt, tt -40 C and slow -40 C. KLU moved the figures of the kick, dead-zone, power, quadrature and model fit decks, failed every operating point of the divide-by-6 bench and 4 of the 37 vco points at slow -40 C, and is used in the spur bench alone, whose figures it leaves unchanged at tt, slow and fast.
 
 13.8 Blocks in the settling deck that the loop cannot see
-   The settling deck held the two output drivers with their clock trees, which the divider models feed from ideal sources, and the helper pump's 31 standard cells, which fll_en low holds still in lock. Neither moves anything that the loop sees, and together they took half of a cycle: a 20 ns slice at tt from the operating point took 51.9 CPU s, 42.6 s without the drivers and 25.4 s without the helper's logic as well, with the sampled timing of its 8 edges within 0.09 ps of the whole deck. They also put the 0.1 to 0.5 ps timing jumps into the step run at fast that held model_agreement at 20.0 %. The settling and step runs now leave the drivers and trees out, and hold the helper's logic at the levels that the bench reads from two operating points of the helper (up and dn both low, both high). In signoff sim of the loop bench at tt and fast, the settling runs took 340 and 387 CPU s against 795 and 1320, the step runs 114 and 134 against 290 and 414, the step run at fast lost its jumps, and model_agreement read 7.2 % (tt) and 6.2 % (fast). The loop bench's model fit leaves out the oscillator's restart and the helper, which a run that stays in lock does not read (model.fit --locked). The pump_mirror fault, which cold lock at tt caught through a model bench run, fails pump_enable_typical (76.0 mV against 5 mV at tt, signoff sim of the pump_enable bench on a patched copy), one run of a 76 CPU s bench.
+   The settling deck held the two output drivers with their clock trees, which the divider models feed from ideal sources, and the helper pump's 31 standard cells, which fll_en low holds still in lock. Neither moves anything that the loop sees, and together they took half of a cycle: a 20 ns slice at tt from the operating point took 51.9 CPU s, 42.6 s without the drivers and 25.4 s without the helper's logic as well, with the sampled timing of its 8 edges within 0.09 ps of the whole deck. They also put the 0.1 to 0.5 ps timing jumps into the step run at fast that held model_agreement at 20.0 %. The settling and step runs now leave the drivers and trees out, and hold the helper's logic at the levels that the bench reads from two operating points of the helper (up and dn both low, both high). In signoff sim of the loop bench at tt and fast, the settling runs took 340 and 387 CPU s against 795 and 1320, the step runs 114 and 134 against 290 and 414, the step run at fast lost its jumps, and model_agreement read 7.2 % (tt) and 6.2 % (fast). The loop bench's model fit leaves out the oscillator's restart and the helper, which a run that stays in lock does not read (model.fit --locked). The pump_mirror fault, which cold lock at tt caught through a model bench run, fails pump_enable_typical (76.0 mV against 5 mV at tt, signoff sim of the pump_enable bench on a patched copy), one run of a 76 CPU s bench. In the clean-clone run of commit 8345e67 the loop bench took 1284, 1248 and 1424 CPU s at tt, slow and fast against 2124, 2080 and 2915 in that of commit cf3d5c9, model_agreement read 7.1, 11.2 and 6.2 %, and the sign-off took 35 minutes and 210.8 CPU minutes against 46 and 288.9.
 
 14. Noise estimate
 ==================

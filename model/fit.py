@@ -965,7 +965,8 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
 
     # oscillator restart, at the tuning point of the swept band next to lock
     if locked:
-        tau, restart_times, envelope, restart_error, build, middle, measured, late = 0.0, [], [], 0.0, 0.0, 0.0, 0.0, [0.0, 0.0]
+        tau, restart_times, envelope, restart_error = 0.0, [], [], 0.0
+        build, middle, measured, late = 0.0, 0.0, 0.0, [0.0, 0.0]
     else:
         tau = thermal_tau()
         _, restart_vtune, restart_hz, _ = min((point for point in results if point[0] == band),
