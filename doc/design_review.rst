@@ -264,5 +264,5 @@ Every row of the specification was met at tt, slow and fast when the built desig
    * - G8
      - The sign-off took 45 to 64 minutes on 8 cores and 200 to 280 CPU minutes, so a 2-core machine would need 100 to 140 minutes against CI's 120.
      - blocks a landing on 2 cores
-     - .ci/run prints its wall time and CPU minutes. The loop bench runs its settling run, its step run, the rest of its ten-cycle run and its model fit side by side. The faults fail rows at tt alone. The loop and model benches start first, and the dead-zone, divide-by-6, kick and spur benches repeat fewer runs. The settling and step runs leave out the output drivers and hold the disabled helper's logic, and the loop bench's model fit leaves out the restart and the helper. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes, so the wall time is met and the CPU time is not (pending ci_time, out of reach after three recorded attempts).
+     - .ci/run prints its wall time and CPU minutes. The loop bench runs its settling run, its step run, the rest of its ten-cycle run and its model fit side by side. The faults fail rows at tt alone. The loop and model benches start first, and the dead-zone, divide-by-6, kick and spur benches repeat fewer runs. The settling and step runs leave out the output drivers and hold the disabled helper's logic, and the loop bench's model fit leaves out the restart and the helper. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes, and that of commit 06759f5, with the same benches, 42 minutes and 252.5 CPU minutes, so the CPU time is missed in both and the wall time in the second (pending ci_time, out of reach after three recorded attempts).
      - the times that .ci/run prints; datasheet section 9

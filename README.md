@@ -80,7 +80,7 @@ Both commands install what they need on a fresh machine (the Python packages of 
 
 While `make loop` runs it prints one line for each step: the phase (band search, detector sweep, model fit, operating point, the whole run), the simulated time reached against the run's length, and the log of the ngspice run in progress. The figures follow at the end, and stay in build/sim/loop_whole_tt.log, with the run's traces and the fitted model in build/sim/loop_whole_tt/spec/loop/tt (whole.csv, model/params.json).
 
-`.ci/run` installs the system packages, calls `make test` and prints its wall time and its CPU minutes, those of the tests and of every sign-off with their child processes. The sign-off's own CPU minutes and wall time are printed by `make test` above the pending list. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes on 8 cores, against an aim of 40 minutes and 180 CPU minutes: the CPU aim is out of reach after three recorded attempts (ci_time on the pending list). `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
+`.ci/run` installs the system packages, calls `make test` and prints its wall time and its CPU minutes, those of the tests and of every sign-off with their child processes. The sign-off's own CPU minutes and wall time are printed by `make test` above the pending list. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes on 8 cores, and that of commit 06759f5, with the same benches and figures, 42 minutes and 252.5 CPU minutes, against an aim of 40 minutes and 180 CPU minutes: the aim is out of reach after three recorded attempts (ci_time on the pending list). `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs every bench at the corners of signoff/pinsampler.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. The project also needs ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, Python 3 (numpy, scipy, cocotb and pytest come from requirements.txt) and the IHP SG13G2 kit under `$PDK_ROOT`.
 
