@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import loopmeasure  # noqa: E402
-from model.fit import OP_START, SUPPLIES, SimulationError, ngspice, trouble  # noqa: E402
+from model.fit import OP_START, SUPPLIES, SimulationError, operating_point, trouble  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop and run constants
@@ -115,6 +115,15 @@ class Instance:
     cell: str
     params: list
 
+    @classmethod
+    def parse(cls, line, where):
+        """An x line of a subcircuit body; where names the body in the error."""
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() != "x" or len(plain) < 2:
+            raise SpiceError(f"unexpected element in {where}: {line}")
+        return cls(words[0], plain[:-1], plain[-1], [word for word in words[1:] if "=" in word])
+
     def line(self):
         return " ".join([self.name, *self.nets, self.cell, *self.params])
 
@@ -139,11 +148,11 @@ def subcircuits(text):
 
 @dataclass
 class TopLevel:
-    """spice/pinsampler_analog.spice as instances, with the ports of every cell."""
+    """spice/pinsampler_analog.spice as instances, with every cell as (ports, body lines)."""
     name: str
     ports: list
     instances: list
-    cell_ports: dict
+    cells: dict
 
     @classmethod
     def read(cls, netlist):
@@ -153,14 +162,12 @@ class TopLevel:
         if "pinsampler_analog" not in top:
             raise SpiceError("spice/pinsampler_analog.spice holds no pinsampler_analog")
         ports, body = top["pinsampler_analog"]
-        instances = []
-        for line in body:
-            words = line.split()
-            if words[0][0].lower() != "x":
-                raise SpiceError(f"unexpected element in the top level: {line}")
-            plain = [word for word in words[1:] if "=" not in word]
-            instances.append(Instance(words[0], plain[:-1], plain[-1], [w for w in words[1:] if "=" in w]))
-        return cls("pinsampler_analog", ports, instances, {name: value[0] for name, value in cells.items()})
+        instances = [Instance.parse(line, "the top level") for line in body]
+        return cls("pinsampler_analog", ports, instances, cells)
+
+    @property
+    def cell_ports(self):
+        return {name: ports for name, (ports, _) in self.cells.items()}
 
     def of_cell(self, *cells):
         return [instance for instance in self.instances if instance.cell in cells]
@@ -726,45 +733,40 @@ def helper_off(bench, vtune):
     that sits further than that from a rail, fails the run.
     """
     folder, header, netlist, top = bench
-    cells = subcircuits(Path(netlist).read_text())
-    if HELPER not in cells:
+    if HELPER not in top.cells:
         raise SpiceError(f"the netlist holds no {HELPER}")
-    ports, body = cells[HELPER]
-    logic, devices = [], []
+    ports, body = top.cells[HELPER]
+    logic, devices, driven = [], [], set()
     for line in body:
-        words = line.split()
-        plain = [word for word in words[1:] if "=" not in word]
-        if words[0][0].lower() != "x" or len(plain) < 2:
-            raise SpiceError(f"unexpected element in {HELPER}: {line}")
-        outputs = [net for net, pin in zip(plain[:-1], cells.get(plain[-1], ([], []))[0]) if pin in CELL_OUTPUTS]
-        (logic if outputs else devices).append((line, plain[:-1], outputs))
-    driven = {net for _, _, outputs in logic for net in outputs}
+        instance = Instance.parse(line, HELPER)
+        pins = top.cells.get(instance.cell, ([], []))[0]
+        outputs = {net for net, pin in zip(instance.nets, pins) if pin in CELL_OUTPUTS}
+        (logic if outputs else devices).append(instance)
+        driven |= outputs
     reached, kept = {"vtune", "ibias"}, []
     while True:
-        joining = [item for item in devices if item not in kept and reached & set(item[1])]
+        joining = [instance for instance in devices if instance not in kept and reached & set(instance.nets)]
         if not joining:
             break
         kept += joining
-        reached |= {net for _, nets, _ in joining for net in nets} - driven - {"vdd", "vss"}
-    held = sorted(({net for _, nets, _ in kept for net in nets} | set(ports)) & driven)
+        reached |= {net for instance in joining for net in instance.nets} - driven - {"vdd", "vss"}
+    held = sorted(({net for instance in kept for net in instance.nets} | set(ports)) & driven)
 
     levels = []
     for level in ("0", "{vdd}"):
         try:
-            text = ngspice(folder, "helper_off", header, netlist,
-                           SUPPLIES + f"vup up 0 {level}\nvdn dn 0 {level}\nvtune vtune 0 {vtune:.6f}\n"
-                           f"xhelper up dn off on vtune flag ib_dz vdd 0 {HELPER}\n", "op\nprint all")
+            found = operating_point(header, netlist, folder, "helper_off",
+                                    SUPPLIES + f"vup up 0 {level}\nvdn dn 0 {level}\nvtune vtune 0 {vtune:.6f}\n"
+                                    f"xhelper up dn off on vtune flag ib_dz vdd 0 {HELPER}\n")
         except SimulationError as error:
             raise SpiceError(str(error)) from None
-        found = dict(re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", text))
         try:
-            levels.append({net: float(found[f"xhelper.{net}" if net not in ports else net]) for net in held})
-        except (KeyError, ValueError) as error:
+            levels.append({net: found[f"xhelper.{net}" if net not in ports else net] for net in held})
+        except KeyError as error:
             raise SpiceError(f"helper_off: no level for {error} in the operating point") from None
-    supply = re.search(r"(?m)^vdd = (\S+)$", text)
-    if not supply:
+    if "vdd" not in found:
         raise SpiceError("helper_off: no vdd in the operating point")
-    vdd = float(supply.group(1))
+    vdd = found["vdd"]
     for net in held:
         low, high = levels[0][net], levels[1][net]
         if abs(high - low) > LEVEL_AGREE * vdd or min(abs(low), abs(low - vdd)) > LEVEL_AGREE * vdd:
@@ -773,7 +775,7 @@ def helper_off(bench, vtune):
     lines = [f".subckt {HELPER_OFF} {' '.join(ports)}",
              f"* {HELPER} with en low, written by benches/loop.py: its devices on vtune and ibias as drawn,",
              f"* {len(logic)} standard cells as the {len(held)} levels that en holds"]
-    lines += [item[0] for item in devices if item in kept]
+    lines += [instance.line() for instance in devices if instance in kept]
     lines += [f"v{net}_held {net} vss {levels[0][net]:.6f}" for net in held]
     return "\n".join(lines + [f".ends {HELPER_OFF}"]) + "\n"
 

@@ -705,21 +705,27 @@ def helper_parts(delay):
     return reference_side, feedback_side, reset
 
 
+def operating_point(header, netlist, folder, name, body):
+    """Node voltages of a deck's operating point, by node name."""
+    text = ngspice(folder, name, header, netlist, body, "op\nprint all")
+    try:
+        nodes = {node: float(value) for node, value in re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", text)}
+    except ValueError:
+        raise SimulationError(f"{name}: unreadable operating point") from None
+    if not nodes:
+        raise SimulationError(f"{name}: no operating point")
+    return nodes
+
+
 def solved_levels(header, netlist, folder, name, body, prefix=""):
     """Node voltages of a deck's operating point, as .nodeset lines for a larger deck.
 
     prefix keeps only the nodes whose names begin with it. The bias outputs
     are always left out, as their levels depend on the loads.
     """
-    text = ngspice(folder, name, header, netlist, body, "op\nprint all")
-    lines = []
-    for node, value in re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", text):
-        if not node.startswith(prefix) or node.startswith("ib_"):
-            continue
-        try:
-            lines.append(f".nodeset v({node})={float(value):.6g}")
-        except ValueError:
-            raise SimulationError(f"{name}: unreadable operating point") from None
+    lines = [f".nodeset v({node})={value:.6g}"
+             for node, value in operating_point(header, netlist, folder, name, body).items()
+             if node.startswith(prefix) and not node.startswith("ib_")]
     if not lines:
         raise SimulationError(f"{name}: no operating point")
     return "\n".join(lines) + "\n"
@@ -931,9 +937,10 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
     """Parameters of the corner of header, fitted from block runs in folder.
 
     With locked, only the parts that a loop running in lock reads are
-    fitted: the oscillator's restart and the helper are left out, their
-    fields hold no fit, and notes["not_fitted"] names them, so that the
-    model refuses a VCO restart or an enabled helper (model.loop).
+    fitted: the oscillator's restart and the helper are left out, the
+    restart fields keep their empty defaults, the helper's hold zero, and
+    notes["not_fitted"] names both, so that the model refuses a VCO restart
+    or an enabled helper (model.loop).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -964,19 +971,8 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
     amplitude = float(np.interp(lock_vtune, TUNING_GRID, amplitudes[band]))
 
     # oscillator restart, at the tuning point of the swept band next to lock
-    if locked:
-        tau, restart_times, envelope, restart_error = 0.0, [], [], 0.0
-        build, middle, measured, late = 0.0, 0.0, 0.0, [0.0, 0.0]
-    else:
-        tau = thermal_tau()
-        _, restart_vtune, restart_hz, _ = min((point for point in results if point[0] == band),
-                                               key=lambda point: abs(point[1] - lock_vtune))
-        restart = fit_restart(*measure_restart(header, netlist, folder, band, restart_vtune, bias), restart_hz, tau)
-        restart_times, envelope, restart_error, build, (middle, measured) = restart
-        late = [restart_error * math.exp(-t / tau) for t in (100e-9, 1e-6)]
-        report(f"restart in band {band} at {restart_vtune:.3f} V: tank at {100 * RESTART_BUILT:.0f} % after "
-               f"{build * 1e9:.2f} ns; frequency error {measured * 1e6:+.1f} ppm at {middle * 1e9:.2f} ns, "
-               f"{late[0] * 1e6:+.4f} ppm at 100 ns, {late[1] * 1e6:+.4f} ppm at 1 us")
+    restart, restart_notes = ({}, {}) if locked else corner_restart(header, netlist, folder, results, band,
+                                                                     lock_vtune, bias, report)
 
     # blocks on vtune, coil, preset and vtmon
     leakage, curves = measure_vtune_node(header, netlist, folder)
@@ -1008,11 +1004,8 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
         raise SimulationError(f"the sampler fit misses by {100 * max(held_error, pump_error):.1f} %")
 
     # helper
-    if locked:
-        skews, helper_charges, deadzone, helper_a, sides = [], [], 0.0, 0.0, []
-    else:
-        skews, helper_charges = measure_helper(header, netlist, folder, vdd, bias)
-        deadzone, helper_a, sides = fit_helper(skews, helper_charges)
+    helper, helper_notes = ({"deadzone_s": 0.0, "helper_a": 0.0}, {}) if locked else corner_helper(
+        header, netlist, folder, vdd, bias)
 
     notes = {
         "tank_amplitude_v": amplitude,
@@ -1020,14 +1013,10 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
         "held_phase_rad": delta,
         "tuning_checks": [list(c) for c in checks],
         "filter_fit_error": filter_error,
-        "helper_sides": sides,
-        "helper_points": [[float(s), float(q)] for s, q in zip(skews, helper_charges)],
+        **helper_notes,
         "sampler_points": [[float(p), float(h)] for p, h in zip(phases, holds)],
         "pump_cubic": list(coefficients),
-        "restart_build_s": build,
-        "restart_window": [middle, measured],
-        "restart_error_100ns": late[0],
-        "restart_error_1us": late[1],
+        **restart_notes,
     }
     if locked:
         notes["not_fitted"] = list(NOT_FITTED_LOCKED)
@@ -1039,12 +1028,35 @@ def fit_corner(header, netlist, folder, corner=None, temp_c=None, vdd=None, repo
         r1_ohm=r1, c1_f=c1, c2_f=c2, c2_vtune_v=list(FILTER_VTUNE), c2_table_f=c2_table, leak_a=leak,
         leak_vtune_v=[v for v, _ in leakage], leak_table_a=[a for _, a in leakage],
         tuning_amplitude_v=amplitudes, amplitude_ref_v=amplitude,
-        deadzone_s=deadzone, helper_a=helper_a,
         preset_v=preset_v, preset_ohm=preset_ohm,
         vtmon_low_v=low, vtmon_high_v=high,
         held_offset_v=offset, vdd_v=vdd,
-        restart_time_s=restart_times, restart_amplitude=envelope, restart_error=restart_error,
-        restart_tau_s=tau, notes=notes)
+        **helper, **restart, notes=notes)
+
+
+def corner_restart(header, netlist, folder, results, band, lock_vtune, bias, report):
+    """The oscillator's restart at the swept band's tuning point next to lock, as fields and notes."""
+    tau = thermal_tau()
+    _, restart_vtune, restart_hz, _ = min((point for point in results if point[0] == band),
+                                           key=lambda point: abs(point[1] - lock_vtune))
+    restart = fit_restart(*measure_restart(header, netlist, folder, band, restart_vtune, bias), restart_hz, tau)
+    restart_times, envelope, restart_error, build, (middle, measured) = restart
+    late = [restart_error * math.exp(-t / tau) for t in (100e-9, 1e-6)]
+    report(f"restart in band {band} at {restart_vtune:.3f} V: tank at {100 * RESTART_BUILT:.0f} % after "
+           f"{build * 1e9:.2f} ns; frequency error {measured * 1e6:+.1f} ppm at {middle * 1e9:.2f} ns, "
+           f"{late[0] * 1e6:+.4f} ppm at 100 ns, {late[1] * 1e6:+.4f} ppm at 1 us")
+    return ({"restart_time_s": restart_times, "restart_amplitude": envelope, "restart_error": restart_error,
+             "restart_tau_s": tau},
+            {"restart_build_s": build, "restart_window": [middle, measured], "restart_error_100ns": late[0],
+             "restart_error_1us": late[1]})
+
+
+def corner_helper(header, netlist, folder, vdd, bias):
+    """The helper's dead zone and current, as fields and notes."""
+    skews, helper_charges = measure_helper(header, netlist, folder, vdd, bias)
+    deadzone, helper_a, sides = fit_helper(skews, helper_charges)
+    return ({"deadzone_s": deadzone, "helper_a": helper_a},
+            {"helper_sides": sides, "helper_points": [[float(s), float(q)] for s, q in zip(skews, helper_charges)]})
 
 
 def main(argv=None):
