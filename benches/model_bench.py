@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# model.py  loop model fitted at the corner, run with the RTL
+# model_bench.py  loop model fitted at the corner, run with the RTL
 # ==============================================================================
 
 import json
@@ -12,14 +12,16 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "tb")]
 
+import agreement  # noqa: E402
 from measure import AFTER, LIMIT, WAKE  # noqa: E402
 from model import noise  # noqa: E402
 from model.fit import SimulationError, fit_corner  # noqa: E402
 from model.linear import loop_margins, worst  # noqa: E402
 from model.loop import N_DIVIDE, Controls, Loop  # noqa: E402
 from model.noise_decks import measure_noise, pump_transconductance  # noqa: E402
+from spicerun import SpiceError  # noqa: E402
 
 HARNESS  = ROOT / "tb" / "run.py"
 RECORDED = ROOT / "tests" / "cases"
@@ -167,7 +169,7 @@ def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"model.py: {', '.join(missing)} not set; run it through signoff")
+        raise SystemExit(f"model_bench.py: {', '.join(missing)} not set; run it through signoff")
     return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
             Path(os.environ["SIGNOFF_DIR"]))
 
@@ -187,7 +189,7 @@ def main():
 
     params = fit_corner(header, netlist, folder / "fit", report=lambda line: print(f"fit: {line}"))
     run = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
-    params.generated_by = (f"benches/model.py under signoff sim signoff/pinsampler.toml model "
+    params.generated_by = (f"benches/model_bench.py under signoff sim signoff/pinsampler.toml model "
                            f"--corner {corner}, temperature {temp} C, run folder {run}")
     path = folder / "params.json"
     params.save(path)
@@ -271,15 +273,13 @@ def main():
 
 def held_to_recorded_run(params, corner, temp):
     """This fit against the loop bench's settling run recorded at the same corner and temperature."""
-    import loop as bench
-
     path = RECORDED / f"settling_{corner}.json"
     if not path.exists() or abs(json.loads(path.read_text()).get("temp_c", -300) - temp) > 0.5:
         print(f"note: no recorded settling run at {corner}, {temp:g} C, so recorded_error_pct is not printed")
         return
     try:
-        found = bench.held_to_record(params, path)
-    except (bench.SpiceError, ValueError) as error:
+        found = agreement.held_to_record(params, path)
+    except (SpiceError, ValueError) as error:
         print(f"note: recorded_error_pct not printed: {error}")
         return
     print(f"recorded: {', '.join(f'{name} {value:.1f} %' for name, value in found.items())}")
@@ -292,4 +292,4 @@ if __name__ == "__main__":
     try:
         main()
     except (SimulationError, ValueError) as error:
-        sys.exit(f"model.py: {error}")
+        sys.exit(f"model_bench.py: {error}")

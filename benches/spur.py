@@ -13,28 +13,29 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-import loop  # noqa: E402
 import loopmeasure  # noqa: E402
+import spicerun  # noqa: E402
 import spurmeasure  # noqa: E402
+import toplevel  # noqa: E402
 from model import fit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run constants
 # ------------------------------------------------------------------------------
 
-F_REF          = loop.F_REF
-T_REF          = loop.T_REF
-F_TARGET       = loop.F_TARGET
+F_REF          = toplevel.F_REF
+T_REF          = toplevel.T_REF
+F_TARGET       = toplevel.F_TARGET
 T_VCO          = 1 / F_TARGET
-VTUNE_LOW      = loop.VTUNE_LOW
-VTUNE_HIGH     = loop.VTUNE_HIGH
+VTUNE_LOW      = toplevel.VTUNE_LOW
+VTUNE_HIGH     = toplevel.VTUNE_HIGH
 
 # Time steps. The closed run reads the spur at 208 steps a VCO cycle, where
 # the step cut at each clock edge leaves no error at fref that the figure
 # can see. PINSAMPLER_SPUR_STEP_PS sets another step for a convergence check.
 # Trap runs the tank 25 MHz slow at the tuning step, so every tuning
 # frequency is converted to the spur step through trap's frequency warp.
-TUNE_STEP      = loop.T_STEP
+TUNE_STEP      = spicerun.T_STEP
 SPUR_STEP      = float(os.environ.get("PINSAMPLER_SPUR_STEP_PS") or 0.5) * 1e-12
 
 # The reference enters at its mean level and tracks for TRACK_FIRST before
@@ -88,7 +89,7 @@ class BenchError(Exception):
 
 def reference(delay, stop):
     """400 MHz reference through 50 ohm with 100 ps edges, rising at delay + k T_REF."""
-    half, high, low = loop.T_EDGE / 2, loop.REF_SWING, 0.0
+    half, high, low = toplevel.T_EDGE / 2, toplevel.REF_SWING, 0.0
     points = [(0.0, high / 2), (delay - TRACK_FIRST, high / 2), (delay - TRACK_FIRST + half, low)]
     for period in range(math.ceil((stop - delay) / T_REF) + 1):
         start = delay + period * T_REF
@@ -109,17 +110,17 @@ def blocks(top, closed):
 
 def deck(top, band, vtune, delay, stop, closed):
     sampler = top.only("sspd").name
-    holds = [loop.tank_kick(top)]
-    holds += [f"v({loop.TOP}{sampler}.{node})={SAMPLER_VCM}" for node in loop.SAMPLER_FLOATING]
+    holds = [toplevel.tank_kick(top)]
+    holds += [f"v({toplevel.TOP}{sampler}.{node})={SAMPLER_VCM}" for node in toplevel.SAMPLER_FLOATING]
     if closed:
-        holds.append(loop.filter_holds(top, vtune))
+        holds.append(toplevel.filter_holds(top, vtune))
         tuning = ""
     else:
         tuning = f"vtune_hold vtune 0 {vtune:.6f}\n"
     return ("vvdd vdd 0 {vdd}\nvvdd25 vdd25 0 {vdd25}\n" + reference(delay, stop)
-            + loop.controls(band, sspd_on=True)
+            + toplevel.controls(band, sspd_on=True)
             + top.subckt("pinsampler_spur", blocks(top, closed))
-            + loop.instantiate(top, "pinsampler_spur", trees=False)
+            + toplevel.instantiate(top, "pinsampler_spur", trees=False)
             + tuning + f".ic {' '.join(holds)}\n")
 
 
@@ -133,8 +134,8 @@ def simulate(bench, name, body, stop, step, saves):
     """
     folder, header, netlist, _ = bench
     control = f"tran {step:.3e} {stop:.6e} 0 {step:.3e}\nwrdata {name}.data {' '.join(saves)}"
-    options = f".save {' '.join(loop.saved_nodes(saves))}\n.options method=trap klu\n"
-    for start in ("", loop.OP_START):
+    options = f".save {' '.join(spicerun.saved_nodes(saves))}\n.options method=trap klu\n"
+    for start in ("", fit.OP_START):
         try:
             text = fit.ngspice(folder, name, header, netlist, start + body + options, control, [f"{name}.data"])
         except fit.SimulationError as error:
@@ -176,7 +177,7 @@ class Point:
 def oscillate(bench, band, vtune, delay, whole):
     """Frequency at the spur step, and the pump input held against sampling timing, at one Vtune."""
     top = bench[3]
-    sampler = f"{loop.TOP}{top.only('sspd').name}"
+    sampler = f"{toplevel.TOP}{top.only('sspd').name}"
     pump_input = f"v({sampler}.gp)-v({sampler}.gn)"
     saves = [top.vco_signal(), top.sample_signal(), pump_input]
     count = T_REF if whole else COUNT_HOLD
@@ -345,7 +346,7 @@ def near_lock(closed, tuning, lock_timing):
     ends = [float(np.mean(value[(time >= start) & (time <= start + T_REF)]))
             for start in (closed.start, closed.stop - T_REF)]
     drift = ends[1] - ends[0]
-    if abs(cycles - loop.N) > LOCK_CYCLES:
+    if abs(cycles - toplevel.N) > LOCK_CYCLES:
         raise BenchError(f"{cycles:.5f} VCO cycles per reference cycle, the loop is not near lock")
     if np.max(np.abs(error)) > LOCK_TIMING:
         raise BenchError(f"sampling {1e12 * np.max(np.abs(error)):.1f} ps off the lock point, the loop is not near lock")
@@ -359,40 +360,40 @@ def near_lock(closed, tuning, lock_timing):
 # ------------------------------------------------------------------------------
 
 def main():
-    header, netlist, folder = loop.environment()
+    header, netlist, folder = spicerun.environment()
     try:
-        bench = (folder, header, netlist, loop.TopLevel.read(netlist))
-        loop.check_nodes(netlist)
+        bench = (folder, header, netlist, toplevel.TopLevel.read(netlist))
+        toplevel.check_nodes(netlist)
         tuning = tune(bench)
         lock_timing = lock_point(tuning)
-        tune_cpu = loop.cpu_seconds()
+        tune_cpu = spicerun.cpu_seconds()
         print(f"tuning runs: band, Vtune and Kvco at the spur step, lock point from {len(tuning.points)} runs")
-        loop.figure("band", tuning.band, 0)
-        loop.figure("vtune_lock_v", tuning.vtune, 4)
-        loop.figure("kvco_mhz_per_v", tuning.kvco / 1e6, 1)
-        loop.figure("lock_timing_ps", lock_timing * 1e12, 2)
-        loop.figure("tuning_cpu_s", tune_cpu, 0)
+        spicerun.figure("band", tuning.band, 0)
+        spicerun.figure("vtune_lock_v", tuning.vtune, 4)
+        spicerun.figure("kvco_mhz_per_v", tuning.kvco / 1e6, 1)
+        spicerun.figure("lock_timing_ps", lock_timing * 1e12, 2)
+        spicerun.figure("tuning_cpu_s", tune_cpu, 0)
 
         closed = closed_loop(bench, tuning, lock_timing)
         cycles, offset, drift = near_lock(closed, tuning, lock_timing)
         spur = spurmeasure.sidebands(closed.crossings, closed.start, closed.stop, F_REF, *closed.carrier)
         ripple = spurmeasure.ripple(*closed.vtune, closed.start, closed.stop, F_REF)
-    except (BenchError, fit.SimulationError, loop.SpiceError, ValueError) as error:
+    except (BenchError, fit.SimulationError, spicerun.SpiceError, ValueError) as error:
         raise SystemExit(f"spur.py: {error}") from None
 
     print(f"closed run: {SPUR_CYCLES} reference cycles from {closed.start * 1e9:.4f} ns "
           f"at a {SPUR_STEP * 1e12:g} ps step")
-    loop.figure("cycles_per_ref", cycles, 5)
-    loop.figure("lock_error_ps", offset * 1e12, 2)
-    loop.figure("vtune_drift_mv", drift * 1e3, 3)
-    loop.figure("vtune_ripple_mv", abs(ripple) * 1e3, 4)
-    loop.figure("ripple_spur_dbc", spurmeasure.ripple_dbc(ripple, tuning.kvco, F_REF), 2)
-    loop.figure("pm_spur_dbc", spur.pm_dbc, 2)
-    loop.figure("upper_spur_dbc", spur.upper_dbc, 2)
-    loop.figure("lower_spur_dbc", spur.lower_dbc, 2)
-    loop.figure("ref_spur_dbc", spur.worst_dbc, 2)
-    loop.figure("spur_cpu_s", loop.cpu_seconds() - tune_cpu, 0)
-    loop.figure("cpu_s", loop.cpu_seconds(), 0)
+    spicerun.figure("cycles_per_ref", cycles, 5)
+    spicerun.figure("lock_error_ps", offset * 1e12, 2)
+    spicerun.figure("vtune_drift_mv", drift * 1e3, 3)
+    spicerun.figure("vtune_ripple_mv", abs(ripple) * 1e3, 4)
+    spicerun.figure("ripple_spur_dbc", spurmeasure.ripple_dbc(ripple, tuning.kvco, F_REF), 2)
+    spicerun.figure("pm_spur_dbc", spur.pm_dbc, 2)
+    spicerun.figure("upper_spur_dbc", spur.upper_dbc, 2)
+    spicerun.figure("lower_spur_dbc", spur.lower_dbc, 2)
+    spicerun.figure("ref_spur_dbc", spur.worst_dbc, 2)
+    spicerun.figure("spur_cpu_s", spicerun.cpu_seconds() - tune_cpu, 0)
+    spicerun.figure("cpu_s", spicerun.cpu_seconds(), 0)
 
 
 if __name__ == "__main__":

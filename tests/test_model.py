@@ -740,7 +740,7 @@ def test_wake_phase_sets_the_phase_at_the_first_sample(wake_phase):
 def model_bench():
     import importlib.util
 
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     return bench
