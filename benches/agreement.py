@@ -224,7 +224,7 @@ def held_to_record(params, path, root=ROOT):
 # and the loop bench's own code make the runs. The model fit is what is held
 # to them, so model/ is left out.
 
-RECORD_SOURCES = ("xschem/*.sch", "spice/*.spice", "benches/behavioural/*", "benches/loop.py",
+RECORD_SOURCES = ("xschem/*.sch", "spice/*.spice", "benches/behavioural/*.spice", "benches/loop.py",
                   "benches/loopmeasure.py", "benches/spicerun.py", "benches/toplevel.py",
                   "benches/behavioural_fits.py")
 

@@ -148,6 +148,7 @@ def test_the_digest_covers_circuits_layout_and_bench():
     assert "xschem/sspd.sch" in sources and "spice/pinsampler_analog.spice" in sources
     assert "layout/sspd.py" in sources and "layout/plot.py" not in sources
     assert "benches/loop.py" in sources and "benches/behavioural/loop_models.spice" in sources
+    assert "benches/behavioural/README.md" not in sources
     assert not any(path.startswith(("model/", "build/")) for path in sources)
 
 
