@@ -585,6 +585,8 @@ The loop bench runs shorter runs at each corner in place of the whole transistor
 
 The settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side. The model is fitted by model.fit, the decks and code of the model bench, at the bench's corner, so that the model check covers the fit that makes the model rows. The runs start in lock and stay there, so the fit leaves out the oscillator's restart and the helper (model.fit --locked), and the model refuses a VCO restart or an enabled helper on such a fit (tests/test_model.py). The model runs through each step from lock with the run's first error and meets every later event as the run did. Over the 10 edges after each step, the largest difference between the model's and the run's timing error, each taken from its own error just ahead of the step, is given in percent of what the run has taken out of the open-loop error by the last edge. The distance between the model's lock timing and the run's is given in percent of a quarter VCO period, the distance from the lock point to the detector's peak. model_error_pct is the worst of the four. A loop of 0.7 or 1.3 times the gain reads 25 to 30 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py), and the lock timings of the two, the timing of the sampling edge against the VCO's rising crossing, are printed.
 
+The settling and step runs at tt are also kept in tests/cases/settling_tt.json (`make recorded`), so that the model bench can hold its own fit at tt to them without a transistor run (model_agreement_recorded). The record carries a SHA-256 digest of every source that made it: the schematics, the SPICE files above them, the layout script of each drawn cell, the behavioural models and the loop bench's own code, read from the working tree by their paths in the project, so that neither the clone's path nor a file's time stamp enters it. The model bench computes the same digest, and a record whose digest differs is not read. The bench then prints a note naming the files that changed and no recorded_error_pct, so the row fails until the record is made again in the commit that changes those files. The model's own code is left out of the digest, because the model fit is what is held to the record.
+
 The table below gives the loop bench's runs in the clean-clone sign-off run of commit 8345e67, with the extracted sampler and the other blocks as schematics. The CPU figures were taken with the sign-off's other benches running beside them on 8 cores.
 
 .. list-table::
@@ -1210,8 +1212,8 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - lock_typical, lock_corners, lock_count, lock_drift, ten_cycle_count, ten_cycle_correction, model_agreement, power
    * - model
      - command
-     - the fit of section 7 at the corner, the RTL on the model from reset, the linear loop, the noise estimate of section 4.2, and at tt the fit held to the loop bench's stepped runs recorded at tt (tests/cases/settling_tt.json)
-     - cold_lock, relock, relock_stretch, bandwidth_low, bandwidth_high, phase_margin, jitter, jitter_stretch, model_agreement_recorded
+     - the fit of section 7 at the corner, the RTL on the model from reset, the linear loop, the noise estimate of section 4.2, and at tt the fit held to the loop bench's stepped runs recorded at tt (tests/cases/settling_tt.json), read only while the digest of the sources that made them matches
+     - cold_lock, cold_lock_typical, relock, relock_slow, relock_stretch, relock_stretch_slow, bandwidth_low, bandwidth_high, phase_margin, jitter, jitter_stretch, model_agreement_recorded
    * - spur
      - command
      - vcocore with the coil, the switching sspd and its dummy, refbuf through 50 ohm, loopfilter, bias and the cml_div2 load, as a closed sub-sampling loop started near lock; sidebands at fref from the tank's zero crossings, and Vtune ripple through the measured Kvco
@@ -1231,7 +1233,7 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
 
 The logic bench runs the RTL under cocotb on Icarus around the loop model with its typical parameters (model/nominal.json, written by the fit). Its cases are cold lock at 392, 400 and 408 MHz, relock, standby during SEARCH, a reference beyond reach on each side, an FLL time-out, standby pulses in FAIL and a restart, a stopped reference, a vtmon loss, a band step, a reference step across the range, repeated losses of lock from a slipping feedback count, handover, the Gray crossing with the low bits delayed against the upper bits, a sweep of the feedback offset in lock and the register bus. The reset test checks that no output is unknown after reset.
 
-The planted faults are patches that the sign-off applies to a copy of the tree. Each must fail its row. A fault reruns its row's bench at every corner of the row, so each circuit fault fails a row that repeats its own at tt alone (deadzone_up_typical, pump_enable_typical, reference_spur_typical). The fit slip fails the model bench's fit held to the recorded stepped runs, not model_agreement itself, whose fault would rerun the loop bench at three corners, and it stands on the pending list so.
+The planted faults are patches that the sign-off applies to a copy of the tree. Each must fail its row. A fault reruns its row's bench at every corner of the row, so each circuit fault fails a row that repeats its own at tt alone (deadzone_up_typical, pump_enable_typical, cold_lock_typical, reference_spur_typical). The unbalanced pump mirror is planted twice, once against the pump-enable bench and once against the model, whose fit reads the pump's offset from the extraction and so finds no lock point. The fit slip fails the model bench's fit held to the recorded stepped runs, not model_agreement itself, whose fault would rerun the loop bench at three corners, and it stands on the pending list so.
 
 .. list-table::
    :header-rows: 1
@@ -1248,6 +1250,9 @@ The planted faults are patches that the sign-off applies to a copy of the tree. 
    * - pump_mirror
      - the sink mirror of the sampler pump at twice its width, in the schematic and the layout alike, which removes the lock point and pulls Vtune when the pump is enabled with zero input
      - pump_enable_typical
+   * - pump_mirror_lock
+     - the same patch as pump_mirror
+     - cold_lock_typical
    * - hold_cap_net (signoff/sspd.toml)
      - the top plate of the hold capacitor CHP wired to the dummy's hold node in the layout
      - LVS
@@ -1258,7 +1263,7 @@ The planted faults are patches that the sign-off applies to a copy of the tree. 
      - the sampler fit of model.fit reading the tank from one side, which doubles the fitted loop gain
      - model_agreement_recorded
 
-The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the model check (the share of a step taken out, in either order of a gain error, a frequency step's ramp, the lock timing wrapped by a VCO period, loops of 0.7 and 1.3 times the gain, held or Kvco, which must read over 20 %, a Kvco of the wrong sign, which must read over 150 %, and a garbled recorded run, which must fail), the spur measure (a phase-modulated tone of index 0.01 rad, which must read -46.02 dBc, amplitude and phase modulation with either sideband the larger, Vtune ripple through a known Kvco, and missing, short, NaN or garbled input, which must fail), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input, the VCO restart on a waveform of known build-up and frequency error, the wake on the lock point and on the unstable point, and the worst of the wakes in either order), the ngspice log judge (a singular matrix recovered past notices, and a transient operating point where holds matter, which must fail), the noise estimate (a white phase-noise floor with a known integral, a 1/f^2 slope, the ISF of a sinusoidal tank with its amplitude recovery, the closed-loop shaping of a known loop, and missing or garbled ngspice output, which must fail), the flow bench's report reading (known slacks at each corner for setup and hold, a known DRC count, and missing, empty or garbled reports, which must fail) and the logic harness.
+The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the model check (the share of a step taken out, in either order of a gain error, a frequency step's ramp, the lock timing wrapped by a VCO period, loops of 0.7 and 1.3 times the gain, held or Kvco, which must read over 20 %, a Kvco of the wrong sign, which must read over 150 %, a garbled recorded run, which must fail, and the digest of a record's sources, which must match for a copy of the sources at another path and refuse a record after a changed or removed source, or one without a digest), the spur measure (a phase-modulated tone of index 0.01 rad, which must read -46.02 dBc, amplitude and phase modulation with either sideband the larger, Vtune ripple through a known Kvco, and missing, short, NaN or garbled input, which must fail), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input, the VCO restart on a waveform of known build-up and frequency error, the wake on the lock point and on the unstable point, and the worst of the wakes in either order), the ngspice log judge (a singular matrix recovered past notices, and a transient operating point where holds matter, which must fail), the noise estimate (a white phase-noise floor with a known integral, a 1/f^2 slope, the ISF of a sinusoidal tank with its amplitude recovery, the closed-loop shaping of a known loop, and missing or garbled ngspice output, which must fail), the flow bench's report reading (known slacks at each corner for setup and hold, a known DRC count, and missing, empty or garbled reports, which must fail) and the logic harness.
 
 Every open row and every part not built yet stands in signoff/pending with its reason. Two rows of the project's own stay unmet after three recorded attempts each (signoff/attempts/) and are marked out of reach with their best figures: the thin-oxide stress of the TSPC dividers (tspc_lv_max, 1.453 V at tt) and the sampler's tank kick (tank_kick, 0.551 fC at slow). Every row of the locked specification is met.
 

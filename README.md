@@ -91,7 +91,7 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 | xschem/ | one leaf schematic a block, netlisted to build/netlist/ |
 | layout/ | the layout script of the sampler and pump, and the script that draws a layout picture |
 | spice/ | hand-written SPICE above the leaves: the coil, vco, the analog top level and the clock-tree load |
-| benches/ | sign-off decks, the loop and model benches, the loop bench's measurement code, development decks, and the behavioural loop pieces |
+| benches/ | sign-off decks, the loop bench (loop.py) with its modules for the top-level netlist and decks, the ngspice runs, the behavioural fits and the model comparison, the model bench (model_bench.py), the measurement code, development decks, and the behavioural loop pieces |
 | rtl/ | the control logic in SystemVerilog |
 | flow/ | the OpenROAD flow settings, constraints and script of the logic |
 | tb/ | the cocotb bench of the logic around the loop model |
