@@ -1284,7 +1284,7 @@ The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-
      - 1284, 1248, 1424
      - 1200
    * - model
-     - tt, slow, fast; each at 105 C
+     - tt, slow, fast; tt and fast at 105 C
      - 345, 352, 324; 320, 313, 292
      - 300
    * - vco

@@ -266,3 +266,43 @@ Every row of the specification was met at tt, slow and fast when the built desig
      - blocks a landing on 2 cores
      - .ci/run prints its wall time and CPU minutes. The loop bench runs its settling run, its step run, the rest of its ten-cycle run and its model fit side by side. The faults fail rows at tt alone. The loop and model benches start first, and the dead-zone, divide-by-6, kick and spur benches repeat fewer runs. The settling and step runs leave out the output drivers and hold the disabled helper's logic, and the loop bench's model fit leaves out the restart and the helper. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes, and that of commit 06759f5, with the same benches, 42 minutes and 252.5 CPU minutes, so the CPU time is missed in both and the wall time in the second (pending ci_time, out of reach after three recorded attempts).
      - the times that .ci/run prints; datasheet section 9
+
+6. Review of the model check, relock and sign-off time
+======================================================
+
+The model check, the relock figure and the sign-off time were reviewed after their repairs had landed, by reading the sign-off configuration, the pending list, the loop and model benches, the model's fit and restart, the sequencer and the tests, and by running .ci/run, `make loop` and `make loop-corners` from clean clones. H6 (the model against the whole transistor loop) has repairs of its own and is not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With pump_mirror aimed at pump_enable_typical, the three planted circuit faults (no_deadzone_delay, pump_mirror, spur_load_modulation) all failed rows of transistor benches, and the one fault on a model row was the fit slip, which is in model code.
+     - leaves the model rows unguarded against circuits
+     - The unbalanced pump mirror is planted a second time (pump_mirror_lock) against cold_lock_typical, cold lock at tt alone. The fit reads the pump's offset from the extraction, the fitted detector has no lock point, and cold lock reads 65 us, the length of the run, against 20 us (model bench at tt on the patched copy, 160 CPU s).
+     - fault pump_mirror_lock on row cold_lock_typical
+   * - H2
+     - model_agreement_recorded held the model bench's fit to stepped runs recorded by an earlier commit's loop bench, with nothing tying the record to the circuits, so a changed circuit would fail the row for no fault or pass it on a stale record.
+     - passes a stale model check
+     - The record carries a SHA-256 digest of its sources (schematics, SPICE above them, layout scripts of the drawn cells, behavioural models and the loop bench's code), read from the working tree by project path. The model bench reads a record only while the digest matches, and otherwise prints a note naming the changed files and no recorded_error_pct.
+     - tests/test_model_agreement.py: a matching record is read, a changed or removed source and a record without a digest are refused, and copies at two paths give one digest
+   * - H3
+     - The clean-clone .ci/run took 43 minutes and 258.6 CPU minutes, 129 minutes on a 2-core machine, and the model bench ran slow at 105 C a second time for the relock rows although the slow corner's own temperature is 105 C.
+     - blocks a landing on 2 cores
+     - The relock rows at slow read the slow corner's own run (the locked limits changed), which removes one model bench run, and the fault of H1 costs one model bench run at tt without its noise estimate. The sign-off time stays on the pending list as ci_time.
+     - the times that .ci/run prints; datasheet section 9.1
+   * - H4
+     - The drawn sampler's track clock ckt reached 1.329 V at fast (kick bench, extracted) against the 1.32 V that a thin-oxide device may see, and no row judged it.
+     - stresses thin oxide
+     - Not mended in this build. A trial with grounded tracks between the clock tracks and resized clock inverters met 1.32 V at fast (1.313 V, on ckb) and cut the tank kick below 0.15 fC at every corner, but left the leakage bench without an operating point at fast and 105 C.
+     - pending sspd_clock_overshoot; the row sspd_lv_max on the extraction comes with the repair
+   * - H5
+     - benches/loop.py held 1.6k lines and 70 definitions (netlist parsing, deck pieces, an ngspice session, waveform helpers, the oscillator tuning, the behavioural deck, the divider fits, the transistor runs, the model comparison and the recording), and benches/model.py hid the model package, so the loop bench had to put the project root first on its path.
+     - hinders review
+     - The loop bench keeps its runs and figures (benches/loop.py) and imports toplevel.py (netlist, deck pieces and waveform helpers), spicerun.py (ngspice runs, progress and figures), behavioural_fits.py (oscillator, dividers, helper and detector fits) and agreement.py (the model comparison and the record). No module imports a bench, and the spur bench imports the same modules. The model bench is benches/model_bench.py.
+     - loop, model and spur benches at tt before and after the split (`signoff sim`), every figure identical but CPU times, and recorded_error_pct, which the old record without a digest no longer gives
