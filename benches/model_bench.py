@@ -6,7 +6,6 @@
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +20,7 @@ from model.fit import SimulationError, fit_corner  # noqa: E402
 from model.linear import loop_margins, worst  # noqa: E402
 from model.loop import N_DIVIDE, Controls, Loop  # noqa: E402
 from model.noise_decks import measure_noise, pump_transconductance  # noqa: E402
-from spicerun import SpiceError  # noqa: E402
+from spicerun import SpiceError, cpu_seconds, environment  # noqa: E402
 
 HARNESS  = ROOT / "tb" / "run.py"
 RECORDED = ROOT / "tests" / "cases"
@@ -164,23 +163,6 @@ def jitter_estimate(header, netlist, folder, params, row, source):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"model_bench.py: {', '.join(missing)} not set; run it through signoff")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]))
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
 
 def main():
     header, netlist, folder = environment()
