@@ -36,9 +36,13 @@ clean:
 .PHONY: layout
 layout: build/layout/sspd.gds
 
+# The kit's PCell library writes its preprocessed modules under one fixed name
+# in the temporary folder, so each run gets a folder of its own to build beside
+# the planted faults' copies.
 build/layout/sspd.gds: layout/sspd.py
 	@mkdir -p build/layout
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/sspd.py $@
+	scratch=$$(mktemp -d) && PDK_ROOT=$(PDK_ROOT) TMPDIR=$$scratch $(PYTHON_EXE) layout/sspd.py $@; \
+	    status=$$?; rm -rf $$scratch; exit $$status
 
 # the committed picture of the layout
 .PHONY: layout-plot

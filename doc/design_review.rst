@@ -299,7 +299,7 @@ The model check, the relock figure and the sign-off time were reviewed after the
    * - H4
      - The drawn sampler's track clock ckt reached 1.329 V at fast (kick bench, extracted) against the 1.32 V that a thin-oxide device may see, and no row judged it.
      - stresses thin oxide
-     - Not mended in this build. A trial with grounded tracks between the clock tracks and resized clock inverters met 1.32 V at fast (1.313 V, on ckb) and cut the tank kick below 0.15 fC at every corner, but left the leakage bench without an operating point at fast and 105 C.
+     - Not mended in this build. The overshoot comes from the drawn wiring (ckc couples 6.8 fF into ckt, ck_ref 1.75 fF into ckb, which reaches 1.342 V). A repair with grounded tracks between the clock tracks and resized clock inverters reads 1.312 V at fast and cuts the tank kick below 0.19 fC, but moves the loop gain by 4 to 11 % and is not yet run in the loop and model benches.
      - pending sspd_clock_overshoot; the row sspd_lv_max on the extraction comes with the repair
    * - H5
      - benches/loop.py held 1.6k lines and 70 definitions (netlist parsing, deck pieces, an ngspice session, waveform helpers, the oscillator tuning, the behavioural deck, the divider fits, the transistor runs, the model comparison and the recording), and benches/model.py hid the model package, so the loop bench had to put the project root first on its path.
