@@ -1270,7 +1270,9 @@ Every open row and every part not built yet stands in signoff/pending with its r
 9.1 Sign-off time
 -----------------
 
-The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The clean-clone run of commit 8345e67 took 35 minutes (2155 s for the whole of .ci/run) and 211.5 CPU minutes (the sign-off 210.8), against 46 minutes and 283.8 CPU minutes for commit 8e4f00f and 70 minutes and 425.8 CPU minutes for commit 22ee978. A second clean-clone run, of commit 06759f5 with the same benches and every figure identical, took 42 minutes and 252.5 CPU minutes, every bench 15 to 30 % slower, so the time on this machine moves by about a fifth from run to run. The table gives each bench's CPU time a run against the plan's share. The loop, model, spur and flow figures are their own cpu_s in the run of commit 8345e67. The other benches were timed by `/usr/bin/time` around `signoff sim` of the bench as it stands, one run at a time on a machine that other simulations loaded to between 1 and 12, and a `signoff sim` at tt or slow also runs that corner's -40 C point where the bench has one.
+The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The clean-clone run of commit c155223 took 25 minutes (1532 s for the whole of .ci/run) and 147.1 CPU minutes (the sign-off 146.4), and that of commit 5ae9b20, with the same benches, 30 minutes and 151.3 CPU minutes, so both aims are met in both runs, and a 2-core machine would need about 74 minutes. The relock rows at slow read the slow corner's own run, which took one model bench run out, and the pump_mirror_lock fault added one model bench run at tt (203 CPU s, without the noise estimate). Earlier clean-clone runs of nearly the same benches took 211.5 CPU minutes (commit 8345e67), 252.5 (06759f5) and 269.6 (6e94db2), each with other simulations beside it on the machine, so the CPU time moves by a fifth or more from run to run, and the margin of the CPU aim is about that much.
+
+The table gives each bench's CPU time a run against the plan's share. The loop, model, spur and flow figures are their own cpu_s in the run of commit c155223. The other benches were timed by `/usr/bin/time` around `signoff sim` of the bench as it stands, one run at a time on a machine that other simulations loaded to between 1 and 12, and a `signoff sim` at tt or slow also runs that corner's -40 C point where the bench has one.
 
 .. list-table::
    :header-rows: 1
@@ -1281,11 +1283,11 @@ The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-
      - Plan's share (CPU s a run)
    * - loop
      - tt, slow, fast
-     - 1284, 1248, 1424
+     - 923, 902, 1031
      - 1200
    * - model
-     - tt, slow, fast; tt and fast at 105 C
-     - 345, 352, 324; 320, 313, 292
+     - tt, slow, fast; tt and fast at 105 C (and at tt once more for the pump_mirror_lock fault)
+     - 227, 240, 224; 222, 202 (203)
      - 300
    * - vco
      - tt with tt at -40 C; slow at -40 C
@@ -1309,17 +1311,17 @@ The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-
      -
    * - spur
      - tt, slow, fast
-     - 166, 171, 183
+     - 108, 107, 113
      - 180
    * - flow
      - once
-     - 413
+     - 273
      - 600
    * - sspd_kick (signoff/sspd.toml)
      - tt
      - 36
      -
 
-The wall time met its aim in the run of commit 8345e67 and missed it in that of 06759f5, the CPU time missed it in both, and the CPU aim stands on the pending list as ci_time, out of reach after three recorded attempts (signoff/attempts/ci_time.1.md to ci_time.3.md). The 31 CPU minutes over it lie in runs that the rows read: the loop bench's transistor runs (66 CPU minutes over three corners), the model bench's six fits (32), one of which, slow at temp=105 for the relock rows, repeats the slow corner's run at its own 105 C, the vco bench's 37 oscillator transients a point, and the fit slip's rerun of the model bench. Between the runs of commits 8e4f00f and 8345e67 the settling and step runs left out the output drivers and held the disabled helper's logic (section 5; design notes, section 13.8), the loop bench's model fit left out the restart and the helper, and the pump_mirror fault moved to the pump-enable bench; the spec phase went from 2421 to 1862 s and the faults from 296 to 248 s. In both runs the spec phase ended with the vco bench's slow -40 C point running alone for its last 10 minutes, because the sign-off starts that point after the corners' own runs.
+In the run of commit c155223 the spec phase took 1280 s and the faults 209 s. Within the loop bench the ten-cycle runs took 367, 299 and 311 CPU s (tt, slow, fast), the settling runs 228, 204 and 206 s, the step runs 76, 73 and 78 s and the model fits 124, 135 and 118 s.
 
 Within the loop bench the settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side, so its wall time is that of the tuning, the probe and the longest of those four.

@@ -336,3 +336,12 @@ The notes below were met while the sspd was drawn (layout/sspd.py), checked by t
 
 14.6 Flicker generators of one name
    PSP lists two flicker generators under one name and the kit's resistors carry names with spaces, so flicker is kept generator by generator.
+
+15. Sign-off set-up
+===================
+
+15.1 Layout builds side by side
+   With the unbalanced pump mirror planted twice, two fault copies built the sampler layout at once, and one build stopped in the kit's PCell library, which preprocesses its modules into a file of one fixed name in the temporary folder and removes it after loading. The other copy had removed it first. The Makefile now gives every layout build a temporary folder of its own through TMPDIR.
+
+15.2 A record made before its digest
+   The stepped runs recorded at tt before the record carried a digest of its sources were refused by the model bench, as every record without one is, and model_agreement_recorded went unmeasured until the runs were recorded again. The new record holds the same runs as the old one and gives the same 7.2 %.

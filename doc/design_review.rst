@@ -264,7 +264,7 @@ Every row of the specification was met at tt, slow and fast when the built desig
    * - G8
      - The sign-off took 45 to 64 minutes on 8 cores and 200 to 280 CPU minutes, so a 2-core machine would need 100 to 140 minutes against CI's 120.
      - blocks a landing on 2 cores
-     - .ci/run prints its wall time and CPU minutes. The loop bench runs its settling run, its step run, the rest of its ten-cycle run and its model fit side by side. The faults fail rows at tt alone. The loop and model benches start first, and the dead-zone, divide-by-6, kick and spur benches repeat fewer runs. The settling and step runs leave out the output drivers and hold the disabled helper's logic, and the loop bench's model fit leaves out the restart and the helper. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes, and that of commit 06759f5, with the same benches, 42 minutes and 252.5 CPU minutes, so the CPU time is missed in both and the wall time in the second (pending ci_time, out of reach after three recorded attempts).
+     - .ci/run prints its wall time and CPU minutes. The loop bench runs its settling run, its step run, the rest of its ten-cycle run and its model fit side by side. The faults fail rows at tt alone. The loop and model benches start first, and the dead-zone, divide-by-6, kick and spur benches repeat fewer runs. The settling and step runs leave out the output drivers and hold the disabled helper's logic, and the loop bench's model fit leaves out the restart and the helper. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes, and that of commit 06759f5, with the same benches, 42 minutes and 252.5 CPU minutes, so the CPU time is missed in both and the wall time in the second (pending ci_time, out of reach after three recorded attempts, until the runs of section 6, H3, met both aims).
      - the times that .ci/run prints; datasheet section 9
 
 6. Review of the model check, relock and sign-off time
@@ -294,7 +294,7 @@ The model check, the relock figure and the sign-off time were reviewed after the
    * - H3
      - The clean-clone .ci/run took 43 minutes and 258.6 CPU minutes, 129 minutes on a 2-core machine, and the model bench ran slow at 105 C a second time for the relock rows although the slow corner's own temperature is 105 C.
      - blocks a landing on 2 cores
-     - The relock rows at slow read the slow corner's own run (the locked limits changed), which removes one model bench run, and the fault of H1 costs one model bench run at tt without its noise estimate. The sign-off time stays on the pending list as ci_time.
+     - The relock rows at slow read the slow corner's own run (the locked limits changed), which removes one model bench run, and the fault of H1 costs one model bench run at tt without its noise estimate. The clean-clone run of commit c155223 took 25 minutes and 147.1 CPU minutes, and that of commit 5ae9b20 30 minutes and 151.3 CPU minutes.
      - the times that .ci/run prints; datasheet section 9.1
    * - H4
      - The drawn sampler's track clock ckt reached 1.329 V at fast (kick bench, extracted) against the 1.32 V that a thin-oxide device may see, and no row judged it.

@@ -21,7 +21,7 @@ pinsampler is a 9.6 GHz sub-sampling PLL with a CML I/Q phase generator, built a
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run of commit 8345e67 (`.ci/run`), whose circuits, benches and model are those of this commit, except the logic rows, which come from `signoff sim` runs of this commit's logic and flow benches, and the vco rows' Kvco, which comes from the vco deck's runs of commit c2ca55a (its blocks are unchanged since, and the deck now saves fewer vectors, which leaves its figures bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C). Commit 8345e67 differs from this one in the documents and the pending list, and in a check and a docstring of benches/loop.py and a split line of model/fit.py, which change no figure. The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers, the helper pump's logic held at the levels that its enable sets and no output drivers in the settling run only), and the model's agreement from the model of model.fit against the settling and step runs. Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
+Every figure below comes from the clean-clone sign-off run of commit c155223 (`.ci/run`), whose circuits, benches and model are those of this commit, except the vco rows' Kvco, which comes from the vco deck's runs of commit c2ca55a (its blocks are unchanged since, and the deck now saves fewer vectors, which leaves its figures bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C). Commit c155223 differs from this one in the documents and the pending list. Every figure of that run equals the one of the clean-clone run of commit 8345e67, which the earlier documents gave, because no circuit has changed since. The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers, the helper pump's logic held at the levels that its enable sets and no output drivers in the settling run only), and the model's agreement from the model of model.fit against the settling and step runs. Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
 
 | Figure | tt | slow | fast | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -75,12 +75,12 @@ Both commands install what they need on a fresh machine (the Python packages of 
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at the typical corner on the embedded defaults, from its own band search, then from lock with a 30 ps timing error until it has settled (45 CPU minutes at tt on one thread); `make loop-corners` runs it at slow and fast |
+| `make loop` | the main job: the whole transistor loop at the typical corner on the embedded defaults, from its own band search, then from lock with a 30 ps timing error until it has settled (1661 CPU s at tt in a run of commit bfae4d3); `make loop-corners` runs it at slow and fast |
 | `make test` | the tests: the pytest cases of the measurement code, the model and the logic harness, then `signoff run` on every configuration in signoff/ (the PLL in signoff/pinsampler.toml, the drawn sampler in signoff/sspd.toml), side by side |
 
 While `make loop` runs it prints one line for each step: the phase (band search, detector sweep, model fit, operating point, the whole run), the simulated time reached against the run's length, and the log of the ngspice run in progress. The figures follow at the end, and stay in build/sim/loop_whole_tt.log, with the run's traces and the fitted model in build/sim/loop_whole_tt/spec/loop/tt (whole.csv, model/params.json).
 
-`.ci/run` installs the system packages, calls `make test` and prints its wall time and its CPU minutes, those of the tests and of every sign-off with their child processes. The sign-off's own CPU minutes and wall time are printed by `make test` above the pending list. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes on 8 cores, and that of commit 06759f5, with the same benches and figures, 42 minutes and 252.5 CPU minutes, against an aim of 40 minutes and 180 CPU minutes: the aim is out of reach after three recorded attempts (ci_time on the pending list). `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
+`.ci/run` installs the system packages, calls `make test` and prints its wall time and its CPU minutes, those of the tests and of every sign-off with their child processes. The sign-off's own CPU minutes and wall time are printed by `make test` above the pending list. The clean-clone run of commit c155223 took 25 minutes and 147.1 CPU minutes on 8 cores, and that of commit 5ae9b20 30 minutes and 151.3 CPU minutes, against an aim of 40 minutes and 180 CPU minutes, so a 2-core machine would need about 74 minutes. Earlier runs of nearly the same benches took 211 to 270 CPU minutes with other simulations beside them, so the time moves by a fifth or more from run to run. `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs every bench at the corners of signoff/pinsampler.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. The project also needs ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, Python 3 (numpy, scipy, cocotb and pytest come from requirements.txt) and the IHP SG13G2 kit under `$PDK_ROOT`.
 
