@@ -197,9 +197,9 @@ The table gives the figures against their limits.
      - extracted
    * - quadrature error, worst of 20 mismatch samples (deg)
      - 1.416
+     - fails
      -
-     -
-     - at most 2
+     - at most 2, not met at slow
      - quadrature
      - extracted
    * - Vtune step at pump enable (mV)
@@ -1265,7 +1265,7 @@ The planted faults are patches that the sign-off applies to a copy of the tree. 
 
 The measurement code and the model have pytest cases with known answers: the loop bench's timing measures (a sine at exactly 24 fref, a known timing modulation, a free-running VCO 2 MHz off, which must fail, and missing or garbled input), the model check (the share of a step taken out, in either order of a gain error, a frequency step's ramp, the lock timing wrapped by a VCO period, loops of 0.7 and 1.3 times the gain, held or Kvco, which must read over 20 %, a Kvco of the wrong sign, which must read over 150 %, a garbled recorded run, which must fail, and the digest of a record's sources, which must match for a copy of the sources at another path and refuse a record after a changed or removed source, or one without a digest), the spur measure (a phase-modulated tone of index 0.01 rad, which must read -46.02 dBc, amplitude and phase modulation with either sideband the larger, Vtune ripple through a known Kvco, and missing, short, NaN or garbled input, which must fail), the model (a linear loop with a known bandwidth and margin, the fit functions on synthetic input, the VCO restart on a waveform of known build-up and frequency error, the wake on the lock point and on the unstable point, and the worst of the wakes in either order), the ngspice log judge (a singular matrix recovered past notices, and a transient operating point where holds matter, which must fail), the noise estimate (a white phase-noise floor with a known integral, a 1/f^2 slope, the ISF of a sinusoidal tank with its amplitude recovery, the closed-loop shaping of a known loop, and missing or garbled ngspice output, which must fail), the flow bench's report reading (known slacks at each corner for setup and hold, a known DRC count, and missing, empty or garbled reports, which must fail) and the logic harness.
 
-Every open row and every part not built yet stands in signoff/pending with its reason. Two rows of the project's own stay unmet after three recorded attempts each (signoff/attempts/) and are marked out of reach with their best figures: the thin-oxide stress of the TSPC dividers (tspc_lv_max, 1.453 V at tt) and the sampler's tank kick (tank_kick, 0.551 fC at slow). Every row of the locked specification is met.
+Every open row and every part not built yet stands in signoff/pending with its reason. Two rows of the project's own stay unmet after three recorded attempts each (signoff/attempts/) and are marked out of reach with their best figures: the thin-oxide stress of the TSPC dividers (tspc_lv_max, 1.453 V at tt) and the sampler's tank kick (tank_kick, 0.551 fC at slow). Every locked row is met in the sign-off, whose quadrature mismatch samples run at tt alone. At slow the quadrature error with mismatch fails the specification's 2 degrees in a fixed-seed mismatch run of the current build (quadrature_slow_samples).
 
 9.1 Sign-off time
 -----------------

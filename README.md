@@ -34,7 +34,7 @@ Every figure below comes from the clean-clone sign-off run of commit c155223 (`.
 | Divide-by-6 start, worst of 8 states (cycles) | 1 | 1 | 1 | at most 3 | tspc_div6 | schematic |
 | Divider thin-oxide stress (V) | 1.453 | 1.339 | 1.425 | at most 1.32, not met | tspc_div6 | schematic |
 | Quadrature error, no mismatch (deg) | 0.022 | 0.081 | 0.037 | at most 2 | quadrature | extracted |
-| Quadrature error, worst of 20 mismatch samples (deg) | 1.416 | | | at most 2 | quadrature | extracted |
+| Quadrature error, worst of 20 mismatch samples (deg) | 1.416 | fails | | at most 2, not met at slow | quadrature | extracted |
 | Vtune step at pump enable (mV) | 1.89 | 2.90 | 2.66 | at most 5 | pump_enable | extracted |
 | Standby leakage into vtune (nA) | 0.028 | 0.097 | 0.055 | at most 1 | leakage | extracted |
 | Reference spur, larger sideband (dBc) | -56.98 | -54.45 | -58.93 | at most -42 | spur | extracted |
