@@ -36,9 +36,9 @@ N 4320 -190 4220 -190 {lab=bsp}
 N 1240 150 1250 150 {lab=clr_n}
 N 1250 150 1250 20 {lab=clr_n}
 N 1250 20 1410 20 {lab=clr_n}
-N 990 580 990 740 {lab=dn_clock}
-N 990 580 1110 580 {lab=dn_clock}
-N 980 740 990 740 {lab=dn_clock}
+N 1090 580 1090 880 {lab=dn_clock}
+N 1090 580 1110 580 {lab=dn_clock}
+N 1080 880 1090 880 {lab=dn_clock}
 N 2550 300 2550 250 {lab=dn_comp}
 N 2550 300 3580 300 {lab=dn_comp}
 N 2550 250 2540 250 {lab=dn_comp}
@@ -79,7 +79,9 @@ N 780 620 1110 620 {lab=dn_reset_n}
 N 780 620 780 700 {lab=dn_reset_n}
 N 800 700 780 700 {lab=dn_reset_n}
 N 800 700 800 740 {lab=dn_reset_n}
-N 900 740 800 740 {lab=dn_reset_n}
+N 800 740 800 880 {lab=dn_reset_n}
+N 800 880 840 880 {lab=dn_reset_n}
+N 920 880 1000 880 {lab=dn_delay}
 N 780 700 780 710 {lab=dn_reset_n}
 N 50 580 150 580 {lab=dn_sharp}
 N 50 580 50 600 {lab=dn_sharp}
@@ -176,9 +178,9 @@ N 3810 -550 3800 -550 {lab=ptail}
 N 3800 -550 3800 -560 {lab=ptail}
 N 3810 -520 3800 -520 {lab=ptail}
 N 3800 -560 3620 -560 {lab=ptail}
-N 990 -620 990 -740 {lab=up_clock}
-N 990 -620 1110 -620 {lab=up_clock}
-N 990 -740 980 -740 {lab=up_clock}
+N 1090 -880 1090 -620 {lab=up_clock}
+N 1090 -620 1110 -620 {lab=up_clock}
+N 1080 -880 1090 -880 {lab=up_clock}
 N 2560 -300 2560 -250 {lab=up_comp}
 N 2560 -300 3580 -300 {lab=up_comp}
 N 2560 -250 2540 -250 {lab=up_comp}
@@ -221,8 +223,9 @@ N 730 -580 730 -600 {lab=up_reset_n}
 N 730 -580 1110 -580 {lab=up_reset_n}
 N 730 -600 730 -780 {lab=up_reset_n}
 N 730 -600 720 -600 {lab=up_reset_n}
-N 800 -740 800 -780 {lab=up_reset_n}
-N 800 -740 900 -740 {lab=up_reset_n}
+N 800 -780 800 -880 {lab=up_reset_n}
+N 800 -880 840 -880 {lab=up_reset_n}
+N 920 -880 1000 -880 {lab=up_delay}
 N 800 -780 780 -780 {lab=up_reset_n}
 N 780 -780 730 -780 {lab=up_reset_n}
 N 780 -780 780 -770 {lab=up_reset_n}
@@ -247,7 +250,8 @@ C {sg13g2_stdcells/sg13g2_and2_1.sym} 220 -600 0 0 {name=xupand VDD=vdd VSS=vss 
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 440 -600 0 0 {name=xupbuf VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 -600 0 0 {name=xupnor VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_pr/cap_cpara.sym} 780 -740 0 0 {name=Cupr model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 940 -740 0 0 {name=xuprearm VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 880 -880 0 0 {name=xuprearm VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1040 -880 0 0 {name=xuprearm2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 -600 0 0 {name=xupflop VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1440 -600 0 0 {name=xupinv1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_pr/rppd.sym} 1580 -560 0 0 {name=Rup w=0.5u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -259,7 +263,8 @@ C {sg13g2_stdcells/sg13g2_and2_1.sym} 220 600 0 0 {name=xdnand VDD=vdd VSS=vss p
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 440 600 0 0 {name=xdnbuf VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 600 0 0 {name=xdnnor VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_pr/cap_cpara.sym} 780 740 0 0 {name=Cdnr model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 940 740 0 0 {name=xdnrearm VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 880 880 0 0 {name=xdnrearm VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1040 880 0 0 {name=xdnrearm2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 600 0 0 {name=xdnflop VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1440 600 0 0 {name=xdninv1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_pr/rppd.sym} 1580 640 0 0 {name=Rdn w=0.5u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -398,7 +403,7 @@ C {lab_wire.sym} 340 -600 0 0 {name=w86 sig_type=std_logic lab=up_r1}
 C {lab_wire.sym} 540 -620 0 0 {name=w87 sig_type=std_logic lab=up_r3}
 C {lab_wire.sym} 1350 550 0 0 {name=w88 sig_type=std_logic lab=en_n}
 C {lab_wire.sym} 920 -580 0 0 {name=w89 sig_type=std_logic lab=up_reset_n}
-C {lab_wire.sym} 990 -680 0 0 {name=w90 sig_type=std_logic lab=up_clock}
+C {lab_wire.sym} 1090 -760 0 0 {name=w90 sig_type=std_logic lab=up_clock}
 C {lab_wire.sym} 1350 -600 0 0 {name=w91 sig_type=std_logic lab=up_q_n}
 C {lab_wire.sym} 1530 -600 0 0 {name=w92 sig_type=std_logic lab=up_drive}
 C {lab_wire.sym} 1660 -700 0 0 {name=w93 sig_type=std_logic lab=up_win}
@@ -408,7 +413,7 @@ C {lab_wire.sym} 1010 540 0 0 {name=w96 sig_type=std_logic lab=dn_sharp}
 C {lab_wire.sym} 340 600 0 0 {name=w97 sig_type=std_logic lab=dn_r1}
 C {lab_wire.sym} 550 580 0 0 {name=w98 sig_type=std_logic lab=dn_r3}
 C {lab_wire.sym} 940 620 0 0 {name=w99 sig_type=std_logic lab=dn_reset_n}
-C {lab_wire.sym} 990 660 0 0 {name=w100 sig_type=std_logic lab=dn_clock}
+C {lab_wire.sym} 1090 760 0 0 {name=w100 sig_type=std_logic lab=dn_clock}
 C {lab_wire.sym} 1350 600 0 0 {name=w101 sig_type=std_logic lab=dn_q_n}
 C {lab_wire.sym} 1530 600 0 0 {name=w102 sig_type=std_logic lab=dn_drive}
 C {lab_wire.sym} 1730 600 0 0 {name=w103 sig_type=std_logic lab=dn_win}
@@ -435,6 +440,8 @@ C {lab_wire.sym} 4060 200 0 0 {name=w123 sig_type=std_logic lab=bsn}
 C {lab_wire.sym} 4000 20 0 0 {name=w124 sig_type=std_logic lab=bln}
 C {lab_wire.sym} 4370 -200 0 0 {name=w125 sig_type=std_logic lab=bsp}
 C {lab_wire.sym} 4310 -20 0 0 {name=w126 sig_type=std_logic lab=blp}
+C {lab_wire.sym} 995 -880 0 0 {name=w127 sig_type=std_logic lab=up_delay}
+C {lab_wire.sym} 995 880 0 0 {name=w128 sig_type=std_logic lab=dn_delay}
 T {The gate delay replicates the pfd reset path (and2, buf, nor, RESET_B to Q) plus the Rup/Cupw window,} -260 -860 0 0 0.25 0.25 {}
 T {so the dead zone tracks the pfd reset pulse over corners.} -260 -830 0 0 0.25 0.25 {}
 T {Idle current is steered to dummy, held at vtune by the buffer, so ntail and ptail never move at a switch edge.} 2700 -1160 0 0 0.25 0.25 {}
@@ -445,7 +452,7 @@ T {xupand replica of the pfd and2, also takes en} 160 -555 0 0 0.2 0.2 {}
 T {xupbuf replica of the pfd delay} 400 -555 0 0 0.2 0.2 {}
 T {xupnor replica reset driver, holds reset while en is low} 600 -555 0 0 0.2 0.2 {}
 T {Cupr second RESET_B pin of the pfd} 800 -740 0 0 0.2 0.2 {}
-T {xuprearm clocks the replica high after its reset} 900 -695 0 0 0.2 0.2 {}
+T {xuprearm, xuprearm2 clock the replica high well past its reset recovery} 840 -960 0 0 0.2 0.2 {}
 T {xupflop replica of RESET_B to Q in the pfd} 1110 -555 0 0 0.2 0.2 {}
 T {xupinv1 keeps the window off Q_N} 1400 -555 0 0 0.2 0.2 {}
 T {Rup window with C, holds over corners} 1600 -560 0 0 0.2 0.2 {}
@@ -456,7 +463,7 @@ T {xdnand replica of the pfd and2, also takes en} 160 645 0 0 0.2 0.2 {}
 T {xdnbuf replica of the pfd delay} 400 645 0 0 0.2 0.2 {}
 T {xdnnor replica reset driver, holds reset while en is low} 600 645 0 0 0.2 0.2 {}
 T {Cdnr second RESET_B pin of the pfd} 800 740 0 0 0.2 0.2 {}
-T {xdnrearm clocks the replica high after its reset} 900 785 0 0 0.2 0.2 {}
+T {xdnrearm, xdnrearm2 clock the replica high well past its reset recovery} 840 930 0 0 0.2 0.2 {}
 T {xdnflop replica of RESET_B to Q in the pfd} 1110 645 0 0 0.2 0.2 {}
 T {xdninv1 keeps the window off Q_N} 1400 645 0 0 0.2 0.2 {}
 T {Rdn window with C, holds over corners} 1600 640 0 0 0.2 0.2 {}
