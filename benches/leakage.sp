@@ -62,6 +62,21 @@ xmon    vt_vtmon vtmon_en vt_low vt_high vdd vss vtmon
 xpfd    ck_ref  fb400  div_rst up dn vdd vss pfd
 xhelper up      dn     fll_en fll_clr vt_dzpump fll_flag ib_dz vdd vss dzpump
 
+* With the whole standby deck at 105 C every stepping method failed at the bias
+* block's npn, so the helper's logic and the pfd start from the levels that
+* en low and div_rst hold them at.
+.nodeset v(up)=0 v(dn)=0 v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd}
+.nodeset v(xpfd.both)=0 v(xpfd.both_late)=0 v(xpfd.reset_n)=0
+.nodeset v(xhelper.en_n)={vdd} v(xhelper.clr_n)=0 v(xhelper.fire)=0
+.nodeset v(xhelper.up_sharp)=0 v(xhelper.up_r1)=0 v(xhelper.up_r3)=0 v(xhelper.up_reset_n)=0
+.nodeset v(xhelper.up_delay)=0 v(xhelper.up_clock)=0 v(xhelper.up_q_n)={vdd} v(xhelper.up_drive)=0
+.nodeset v(xhelper.up_win)=0 v(xhelper.up_late)={vdd} v(xhelper.up_fire_n)={vdd} v(xhelper.up_fire)=0
+.nodeset v(xhelper.up_on_n)={vdd} v(xhelper.up_on)=0 v(xhelper.up_comp)={vdd} v(xhelper.n_run)=0
+.nodeset v(xhelper.dn_sharp)=0 v(xhelper.dn_r1)=0 v(xhelper.dn_r3)=0 v(xhelper.dn_reset_n)=0
+.nodeset v(xhelper.dn_delay)=0 v(xhelper.dn_clock)=0 v(xhelper.dn_q_n)={vdd} v(xhelper.dn_drive)=0
+.nodeset v(xhelper.dn_win)=0 v(xhelper.dn_late)={vdd} v(xhelper.dn_fire_n)={vdd} v(xhelper.dn_on)=0
+.nodeset v(xhelper.dn_on_n)={vdd} v(xhelper.dn_comp)=0 v(xhelper.p_run_n)={vdd}
+
 .control
 set num_threads=1
 

@@ -116,6 +116,12 @@ Each note gives a failure met while the first transistor loop was built, its cau
 5.7 Helper bench measuring an unsettled pump
    The bench measured the cycle right after enable, while the dummy follower was still settling. The pump is now enabled through the operating point, and a first pfd cycle arms the replica flip-flops before the measured cycle.
 
+5.8 Replica re-armed inside its reset recovery
+   Each replica flip-flop was clocked by its own RESET_B through one sg13g2_dlygate4sd1_1, whose edge came 150 to 165 ps (tt) and 215 to 240 ps (slow) after RESET_B crossed mid-supply, about the flip-flop's reset recovery. Where the clock won, the flip-flop stayed reset and the pump fired for the whole pfd pulse in every cycle with the detector's edges coinciding: 1 of 8 mismatch samples at tt (160 fC a cycle) and 2 of 8 at slow (239 fC) in signoff sim of dzpump_lock, and 6, 6 and 7 of 8 at tt, slow and fast with the kit cells' extracted layouts. The helper flag then returned every handover to FLL. The dead-zone benches read one cycle of the nominal sample, which re-arms, and missed it. A second sg13g2_dlygate4sd1_1 in series moves the clock to 260 to 275 ps (tt), 372 to 394 ps (slow) and 184 to 194 ps (fast) after RESET_B, and to 282 to 304, 412 to 446 and 196 to 209 ps with the extracted cells, against 164 to 178, 240 to 263 and 113 to 122 ps before, where most samples failed. Every sample then re-arms: 24 at each of tt, slow and fast, 8 at slow -40 C, fast 105 C and fast 105 C on 1.14 V and 2.375 V (signoff sim of dzpump_lock), 8 at each corner with the extracted cells, and the nominal sample at each corner with the extracted cells and kit inverters driving the pfd in place of refbuf and tspc_div6, which fired at slow and fast before (development decks on a copy of the tree whose pfd and dzpump netlists use the cells from `signoff extract`). An sg13g2_dlygate4sd3_1 in place of the gate moved the clock over 500 ps after RESET_B at slow, which leaves the window no time to recharge before a pulse at the edge of the dead zone, and an sg13g2_dlygate4sd2_1 gained only 50 to 75 ps. The later re-arm still leaves the window capacitor less time to recharge, so the dead zone reads one step of the bench's 7.8 ps grid narrower on the up side at slow and fast and on the dn side at slow.
+
+5.9 Standby operating points after the re-arm repair
+   With the second delay gate in each re-arm chain, the model fit's vtune deck at tt and 105 C and the leakage bench at tt and fast at 105 C and at fast, 105 C on the low supplies found no operating point, as every stepping method failed at the bias block's npn xbias.xq1. The helper and the pfd are static in those decks (en low, div_rst high), so the fit solves the helper alone first and passes its levels on as .nodeset lines, as its helper run does for the pfd, and the leakage bench starts the helper's logic and the pfd from the levels that they are held at. noopiter, more gmin or source steps, a larger itl1 and a 1e12 to 1e15 ohm rshunt each solved some of these runs and failed others, and rshunt moves the leakage it is meant to read. The leakage figures are unchanged (signoff sim of the leakage bench at its five runs and at fast, 105 C on 1.14 V and 2.375 V), and so are the model bench's relock figures at 105 C.
+
 6. Bias and monitor
 ===================
 

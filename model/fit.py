@@ -377,13 +377,18 @@ def measure_vtune_node(header, netlist, folder, ac_vtune=FILTER_VTUNE):
     each LEAK_VTUNE; the impedance is taken at each of ac_vtune, because the
     varactors add a share to C2 that falls as Vtune rises.
     """
-    body = (SUPPLIES + OP_START +
-            f"vtune vtune 0 dc {ac_vtune[0]:.6f} ac 1\n"
+    # The helper's standard cells and the rest together failed every stepping
+    # method at tt and 105 C, so the helper's nodes are solved alone first.
+    helper = "xhelper  off off off on vtune flag ib_dz vdd 0 dzpump\n"
+    source = f"vtune vtune 0 dc {ac_vtune[0]:.6f} ac 1\n"
+    levels = solved_levels(header, netlist, folder, "vtune_helper", SUPPLIES + OP_START + source + helper,
+                           prefix="xhelper.")
+    body = (SUPPLIES + OP_START + levels + source +
             "xfilter  vtune off vdd 0 loopfilter\n"
             "xvco     tankp tankn vtune off off off on ib_vco off vdd vdd25 0 vco\n"
             "xsspd    tankp tankn on off ib_sspd vtune vdd 0 sspd\n"
             "xmonitor vtune on vt_low vt_high vdd 0 vtmon\n"
-            "xhelper  off off off on vtune flag ib_dz vdd 0 dzpump\n"
+            + helper +
             "xwvtune  vtune 0 cparasitic c=10f\n")
     low, high = LEAK_VTUNE[0], LEAK_VTUNE[-1]
     control = [f"dc vtune {low} {high} {(high - low) / (len(LEAK_VTUNE) - 1):.6f}",
