@@ -354,7 +354,7 @@ The figure below shows the tuning curves of the vco bench's run at tt (doc/plots
 
 .. image:: plots/tuning_curves.png
 
-The block benches were also run at the crossings of the specification's ranges, slow at -40 C and fast at 105 C with the low supplies (1.14 V, 2.375 V). The sign-off run of commit c2ca55a holds the slow, -40 C runs of the tspc_div6 and quadrature benches, and the 105 C runs of the leakage bench and of the model bench at tt and fast, and those entries come from it. The slow, -40 C entries of the vco bench come from the `signoff sim` run of this datasheet's vco deck at that crossing. The other entries were made with `signoff sim signoff/pinsampler.toml BENCH --corner CORNER --at ...` on the schematic sampler before it was drawn. The table gives those runs.
+The block benches were also run at the crossings of the specification's ranges, slow at -40 C and fast at 105 C with the low supplies (1.14 V, 2.375 V). The sign-off run of commit c2ca55a holds the slow, -40 C runs of the tspc_div6 and quadrature benches, and the 105 C runs of the leakage bench and of the model bench at tt and fast, and those entries come from it. The slow, -40 C entries of the vco bench come from the `signoff sim` run of this datasheet's vco deck at that crossing. The helper's entries come from `signoff sim` of the dzpump_up, dzpump_dn and dzpump_lock benches of commit 86f2b81 at the crossings, with the extracted sampler. The other entries were made with `signoff sim signoff/pinsampler.toml BENCH --corner CORNER --at ...` on the schematic sampler before it was drawn. The table gives those runs.
 
 .. list-table::
    :header-rows: 1
@@ -390,11 +390,17 @@ The block benches were also run at the crossings of the specification's ranges, 
      - at most 3 and 1.32
      - tspc_div6
    * - helper dead zone, the narrower side (ps)
-     - 176.6
-     - 108.2
-     -
+     - 168.3
+     - 108.0
+     - 120.1
      - at least 63
-     - dzpump, both sides in one deck then
+     - dzpump_up, dzpump_dn
+   * - helper charge a cycle at rest, worst of 8 mismatch samples (fC)
+     - 0.001
+     - 0.203
+     - 0.062
+     - at most 2, flag low
+     - dzpump_lock
    * - Vtune step at pump enable (mV)
      - 0.704
      -
@@ -580,7 +586,7 @@ The runs at 105 C of tt and fast give 0.0873 and 0.0968 ps. Slow is the worst co
 The loop bench runs shorter runs at each corner in place of the whole transistor loop, which took 45 CPU minutes at tt. They start from a band search and a Vtune found by secant steps on the oscillator with its real loads, and from an operating point solved with Vtune and the filter's zero node held by .ic and the dividers in reset, without uic.
 
 * The ten-cycle run holds every block on transistors and starts in lock with a 30 ps timing error. Its first reference period, with the sampler pump still off, is the probe of the top level. The run then counts the VCO cycles over ten reference cycles and the share of the error that the loop has removed, and gives the power of both supplies over those cycles.
-* The settling run keeps the loop's blocks on transistors (refbuf, sspd, loopfilter, vtmon, bias and pfd) except the oscillator and the dividers, and leaves out what the locked loop cannot see. The output drivers are left out with their clock trees, because the divider models drive them from ideal sources; their bias outputs stay open, as those of the modelled dividers do. The helper pump is off in lock (fll_en low), so its switches, tails, mirrors, dummy follower and capacitors stay as drawn and its 31 standard cells stand as the 9 levels that en holds; the bench reads those levels from two operating points of the helper, with up and dn both low and both high, and fails if any of them moves or sits off a rail. The oscillator is a phase-domain model behind the tank's capacitance, with the bench's own tuning curve, offset, swing and common mode refitted on the probe. The CML dividers follow the VCO phase with the edges and levels of the probe, and the TSPC stages are Johnson counters with the delays of their own short run, the divide-by-6 stage clocked by its CML pair through the delay of cml2cmos and itself. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift and the cycle count.
+* The settling run keeps the loop's blocks on transistors (refbuf, sspd, loopfilter, vtmon, bias and pfd) except the oscillator and the dividers, and leaves out what the locked loop cannot see. The output drivers are left out with their clock trees, because the divider models drive them from ideal sources; their bias outputs stay open, as those of the modelled dividers do. The helper pump is off in lock (fll_en low), so its switches, tails, mirrors, dummy follower and capacitors stay as drawn and its 33 standard cells stand as the 9 levels that en holds; the bench reads those levels from two operating points of the helper, with up and dn both low and both high, and fails if any of them moves or sits off a rail. The oscillator is a phase-domain model behind the tank's capacitance, with the bench's own tuning curve, offset, swing and common mode refitted on the probe. The CML dividers follow the VCO phase with the edges and levels of the probe, and the TSPC stages are Johnson counters with the delays of their own short run, the divide-by-6 stage clocked by its CML pair through the delay of cml2cmos and itself. The loop settles, then the reference, with real 100 ps edges through 50 ohm, steps by 30 ps. The run lasts until the timing error has settled, and its last 20 reference cycles give the residual, the drift and the cycle count.
 * The step run is the same deck. Once it has settled it steps the reference by 5 ps, inside the detector's linear range, and 10 edges later the model VCO by 5 MHz.
 
 The settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side. The model is fitted by model.fit, the decks and code of the model bench, at the bench's corner, so that the model check covers the fit that makes the model rows. The runs start in lock and stay there, so the fit leaves out the oscillator's restart and the helper (model.fit --locked), and the model refuses a VCO restart or an enabled helper on such a fit (tests/test_model.py). The model runs through each step from lock with the run's first error and meets every later event as the run did. Over the 10 edges after each step, the largest difference between the model's and the run's timing error, each taken from its own error just ahead of the step, is given in percent of what the run has taken out of the open-loop error by the last edge. The distance between the model's lock timing and the run's is given in percent of a quarter VCO period, the distance from the lock point to the detector's peak. model_error_pct is the worst of the four. A loop of 0.7 or 1.3 times the gain reads 25 to 30 % and a Kvco of the wrong sign 197 % (tests/test_model_agreement.py), and the lock timings of the two, the timing of the sampling edge against the VCO's rising crossing, are printed.
@@ -1186,6 +1192,10 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - deck
      - pfd and dzpump on the bias block, fed by refbuf and the tspc_div6 feedback, with the sampler on ck_ref; dead zone by bisection on one side each (one body, benches/dzpump.inc), switch kick
      - deadzone_up, deadzone_dn, helper_kick_up, helper_kick_dn
+   * - dzpump_lock
+     - deck
+     - the same blocks with the reference and feedback edges coinciding, fll_clr let go after the first cycle, in 8 mismatch samples at each corner; the largest charge of the next four cycles and the flag
+     - helper_lock_charge, helper_lock_flag
    * - tspc_div6
      - deck
      - bias, cml_div2 and cml2cmos ahead of tspc_div6, started from each of its 8 states, loaded by the pfd, tspc_div4 and standard-cell inputs
@@ -1304,6 +1314,10 @@ The table gives each bench's CPU time a run against the plan's share. The loop, 
    * - dzpump_up, dzpump_dn
      - tt, fast; tt
      - 88, 88; 85
+     -
+   * - dzpump_lock
+     - 8 samples at each of tt, slow and fast
+     - 301 for the 8 at tt
      -
    * - pump_enable
      - tt (and at tt once more for the pump_mirror fault)

@@ -235,7 +235,7 @@ The sspd was drawn, checked by DRC and LVS, and its capacitance-only extraction 
 5. Review of the built design
 =============================
 
-Every row of the specification was met at tt, slow and fast when the built design was reviewed by working cases through its benches, model and logic. The findings G2, G3, G4 and G8 are mended as listed below. G1 (loop gain over temperature), G5 (the VCO's top end with a drawn tank), G6 (quadrature against drawn asymmetry) and G7 (thin-oxide stress in the TSPC dividers) change the plan and stand on the pending list (bandwidth_hot, tspc_lv_max and the items named there).
+Every row of the specification was met at tt, slow and fast when the built design was reviewed by working cases through its benches, model and logic. The findings G2, G3, G4, G8 and G9 are mended as listed below. G1 (loop gain over temperature), G5 (the VCO's top end with a drawn tank), G6 (quadrature against drawn asymmetry) and G7 (thin-oxide stress in the TSPC dividers) change the plan and stand on the pending list (bandwidth_hot, tspc_lv_max and the items named there).
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +266,11 @@ Every row of the specification was met at tt, slow and fast when the built desig
      - blocks a landing on 2 cores
      - .ci/run prints its wall time and CPU minutes. The loop bench runs its settling run, its step run, the rest of its ten-cycle run and its model fit side by side. The faults fail rows at tt alone. The loop and model benches start first, and the dead-zone, divide-by-6, kick and spur benches repeat fewer runs. The settling and step runs leave out the output drivers and hold the disabled helper's logic, and the loop bench's model fit leaves out the restart and the helper. The clean-clone run of commit 8345e67 took 35 minutes and 211.5 CPU minutes, and that of commit 06759f5, with the same benches, 42 minutes and 252.5 CPU minutes, so the CPU time is missed in both and the wall time in the second (pending ci_time, out of reach after three recorded attempts, until the runs of section 6, H3, met both aims).
      - the times that .ci/run prints; datasheet section 9
+   * - G9
+     - Edges coinciding, the helper pumped every cycle in 1 of 8 mismatch samples at tt, 2 at slow: the re-arm clock met its flip-flop's reset recovery.
+     - handover never completes
+     - Two delay gates in series
+     - rows helper_lock_charge, helper_lock_flag
 
 6. Review of the model check, relock and sign-off time
 ======================================================
