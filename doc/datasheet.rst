@@ -90,7 +90,7 @@ The analog top level (spice/pinsampler_analog.spice) takes the control logic's o
 4. Performance
 ==============
 
-The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit 8345e67 (`.ci/run`, which runs `signoff run` on every configuration), whose circuits, benches and model are those of this datasheet, except the logic rows, which come from `signoff sim` runs of the logic and flow benches of this design, and the Kvco row, which comes from the vco deck's runs of commit c2ca55a on the same VCO. The vco deck now saves only the vectors that it reads, with every figure bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
+The figures below come from the kit's models at the corners of the sign-off configuration (tt: 1.2 V, 2.5 V, 27 C; slow: ss, 1.14 V, 2.375 V, 105 C, wcs passives and npn; fast: ff, 1.26 V, 2.625 V, -40 C, bcs). Every figure of the first table comes from the clean-clone sign-off run of commit 168bc21 (`.ci/run`, which runs `signoff run` on every configuration), whose circuits, benches and model are those of this datasheet, except the logic rows, which come from `signoff sim` runs of the logic and flow benches of this design, and the Kvco row, which comes from the vco deck's runs of commit c2ca55a on the same VCO. The vco deck now saves only the vectors that it reads, with every figure bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C. The Source column says what was simulated. "extracted" marks a bench that holds the drawn sampler and pump as its capacitance-only extraction and every other block as its schematic with estimated wire loads, "schematic" one without the sampler, "model" the loop model fitted at that corner and driven by the RTL, and "routed" the logic after the OpenROAD flow. The relock row is judged at 105 C, so its tt and fast figures come from the model bench's runs at 105 C. The logic and flow rows have no corner of their own, and the flow times its slow and fast Liberty corners in one run.
 
 The table gives the figures against their limits.
 
@@ -155,17 +155,24 @@ The table gives the figures against their limits.
      - extracted
    * - helper dead zone, up and dn pulses (ps)
      - 127.4, 224.2
-     - 173.9, 310.5
-     - 109.2, 164.3
+     - 166.0, 302.7
+     - 101.3, 164.3
      - at least 63
      - dzpump_up, dzpump_dn
      - extracted
    * - helper switch kick, up and dn pulses (fC)
-     - 3.05, 0.28
-     - 1.99, 2.72
-     - 5.53, 3.64
+     - 2.98, 0.37
+     - 1.85, 2.90
+     - 5.45, 3.58
      - at most 8
      - dzpump_up, dzpump_dn
+     - extracted
+   * - helper charge in a cycle at rest, edges coinciding, worst of 8 mismatch samples (fC)
+     - 0.058
+     - 0.002
+     - 0.007
+     - at most 2, flag low
+     - dzpump_lock
      - extracted
    * - divide-by-6 start, worst of 8 states (cycles)
      - 1
@@ -246,14 +253,14 @@ The table gives the figures against their limits.
      - extracted
    * - loop settled timing error, last 20 reference cycles (ps)
      - 2.412
-     - 2.456
+     - 2.441
      - 1.613
      - at most 5
      - loop, settling run
      - extracted
    * - timing drift in lock (ps per reference cycle)
      - 0.0479
-     - 0.0436
+     - 0.0435
      - 0.0490
      - at most 0.1
      - loop, settling run
@@ -267,14 +274,14 @@ The table gives the figures against their limits.
      - extracted
    * - VCO cycles in ten reference cycles from a 30 ps error
      - 239.912
-     - 239.923
+     - 239.918
      - 239.908
      - 239.5 to 240.5
      - loop, ten-cycle run
      - extracted
    * - correction of the timing error in ten cycles (%)
      - 28.2
-     - 24.2
+     - 25.5
      - 29.7
      - at least 10
      - loop, ten-cycle run
@@ -294,9 +301,9 @@ The table gives the figures against their limits.
      - loop, ten-cycle run
      - extracted
    * - cold lock (us)
-     - 13.41
-     - 14.03
-     - 14.20
+     - 13.42
+     - 14.00
+     - 14.16
      - at most 20
      - model
      - model
@@ -593,7 +600,7 @@ The settling run, the step run, the rest of the ten-cycle run and the fit of the
 
 The settling and step runs at tt are also kept in tests/cases/settling_tt.json (`make recorded`), so that the model bench can hold its own fit at tt to them without a transistor run (model_agreement_recorded). The record carries a SHA-256 digest of every source that made it: the schematics, the SPICE files above them, the layout script of each drawn cell, the behavioural models and the loop bench's own code, read from the working tree by their paths in the project, so that neither the clone's path nor a file's time stamp enters it. The model bench computes the same digest, and a record whose digest differs is not read. The bench then prints a note naming the files that changed and no recorded_error_pct, so the row fails until the record is made again in the commit that changes those files. The model's own code is left out of the digest, because the model fit is what is held to the record.
 
-The table below gives the loop bench's runs in the clean-clone sign-off run of commit 8345e67, with the extracted sampler and the other blocks as schematics. The CPU figures were taken with the sign-off's other benches running beside them on 8 cores.
+The table below gives the loop bench's runs in the clean-clone sign-off run of commit 168bc21, with the extracted sampler and the other blocks as schematics. The CPU figures were taken with the sign-off's other benches running beside them on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -608,11 +615,11 @@ The table below gives the loop bench's runs in the clean-clone sign-off run of c
      - 11, 0.3817
    * - residual, last 20 cycles (ps)
      - 2.412
-     - 2.456
+     - 2.441
      - 1.613
    * - drift (ps per cycle)
      - 0.0479
-     - 0.0436
+     - 0.0435
      - 0.0490
    * - VCO cycles per reference cycle
      - 24.00046
@@ -624,7 +631,7 @@ The table below gives the loop bench's runs in the clean-clone sign-off run of c
      - 64.6, 317.7
    * - ten-cycle count, correction (%)
      - 239.912, 28.2
-     - 239.923, 24.2
+     - 239.918, 25.5
      - 239.908, 29.7
    * - power, ten-cycle run (mW)
      - 71.77
@@ -632,32 +639,32 @@ The table below gives the loop bench's runs in the clean-clone sign-off run of c
      - 82.33
    * - lock timing, run and model (ps)
      - 22.67, 23.36
-     - 33.32, 32.63
+     - 33.31, 32.63
      - 15.36, 16.99
    * - model error, 30 ps / 5 ps / 5 MHz steps (%)
      - 2.4 / 5.1 / 7.1
-     - 11.2 / 2.5 / 7.7
+     - 11.2 / 3.0 / 7.9
      - 3.0 / 3.4 / 5.9
    * - model error, lock timing (%)
      - 2.7
-     - 2.7
+     - 2.6
      - 6.2
    * - model_error_pct (%)
      - 7.1
      - 11.2
      - 6.2
    * - CPU: tuning, detector, TSPC stages (s)
-     - 113, 39, 48
-     - 96, 35, 37
-     - 141, 37, 50
+     - 69, 19, 28
+     - 60, 18, 29
+     - 82, 18, 34
    * - CPU: ten-cycle, settling, step runs (s)
-     - 412, 313, 115
-     - 384, 304, 112
-     - 470, 348, 111
+     - 274, 192, 73
+     - 282, 189, 68
+     - 339, 227, 69
    * - CPU: model fit, whole bench (s)
-     - 168, 1284
-     - 190, 1248
-     - 174, 1424
+     - 100, 807
+     - 117, 819
+     - 100, 940
 
 The figure below shows the lock transient of the tt settling run and the ten-cycle run of that loop bench run (doc/plots/plot_lock.py on their traces).
 
@@ -937,7 +944,7 @@ with Z(s) the filter's impedance, H_p(s) the two pump poles and the exponential 
 7.2 Fitted values
 -----------------
 
-Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs in the clean-clone sign-off run of commit 0048571, with the extracted sampler and the other blocks as schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage, and K_pd is the held gain times the pump slope times the hold fraction.
+Each corner is fitted from its own block runs, which the model bench runs itself through the corner's header and netlist, and nothing is shared between benches. The table gives the fitted values (params.json) of the model bench's runs in the clean-clone sign-off run of commit 168bc21, with the extracted sampler and the other blocks as schematics; slow runs at 105 C, its own temperature, and the 105 C runs of tt and fast feed the relock row. Kvco and the pump slope are read off the fitted curves at 0.6 V and at zero held voltage, and K_pd is the held gain times the pump slope times the hold fraction.
 
 .. list-table::
    :header-rows: 1
@@ -997,11 +1004,11 @@ Each corner is fitted from its own block runs, which the model bench runs itself
      - 0.15
      - 0.31
    * - helper dead zone (ps), current (uA)
-     - 154, 415
-     - 264, 331
-     - 99, 394
-     - 168, 547
-     - 117, 659
+     - 150, 414
+     - 259, 340
+     - 93, 391
+     - 162, 543
+     - 111, 653
    * - preset level (V)
      - 0.597
      - 0.583
@@ -1022,40 +1029,40 @@ The loop figures and the jitter estimate of those runs are given below.
      - jitter_ps
      - CPU (s), of it noise
    * - tt 27 C
-     - 13.408
+     - 13.424
      - 0.430
      - 6.60 to 8.35
      - 61.6
      - 0.0991
-     - 428, 54
+     - 198, 25
    * - slow 105 C
-     - 14.033
+     - 14.002
      - 0.532
      - 5.45 to 6.60
      - 62.2
      - 0.1330
-     - 458, 64
+     - 219, 28
    * - fast -40 C
-     - 14.201
+     - 14.161
      - 0.403
      - 6.46 to 8.01
      - 60.6
      - 0.0925
-     - 460, 60
+     - 210, 26
    * - tt 105 C
-     - 13.620
+     - 13.576
      - 0.435
-     - 6.89 to 8.80
+     - 6.89 to 8.81
      - 61.2
      - 0.1054
-     - 456, 61
+     - 217, 32
    * - fast 105 C
-     - 13.426
+     - 13.459
      - 0.345
      - 9.74 to 12.54
      - 57.7
      - 0.0985
-     - 442, 66
+     - 209, 30
 
 The bandwidth rows are judged at each corner's own temperature. Fast at 105 C reaches 12.54 MHz, over the 12 MHz of the bandwidth row, because its tank amplitude and with it K_pd are the largest of all runs (K_pd 7.95 uA/rad against 3.59 at slow), and tt at 105 C stays within the row at 8.81 MHz. These are not corners of the sign-off, and the fast case stands on the pending list. The sampler deck of the fit slides its phase by 1/32 of a VCO period each reference cycle, where it slid by 1/8 before. The slower slide lets the pump settle at each phase, and the pump slope it gives is 81.5 uS at tt against 110.7 uS, which lowered every K_pd by about a quarter and brought the model to within 6.1 to 20.0 % of the transistors on the 5 ps step (design notes 8.9). R1 was then raised from 4.0 to 4.4 kohm, so that the least bandwidth at slow is 5.45 MHz (design notes 8.10).
 
@@ -1190,7 +1197,7 @@ Sign-off is `signoff run signoff/pinsampler.toml`, whose configuration includes 
      - vco_low_end, vco_high_end, band_overlap, vco_breakdown, vco_gate_stress, coil_q and the three cold rows
    * - dzpump_up, dzpump_dn
      - deck
-     - pfd and dzpump on the bias block, fed by refbuf and the tspc_div6 feedback, with the sampler on ck_ref; dead zone by bisection on one side each (one body, benches/dzpump.inc), switch kick
+     - pfd and dzpump on the bias block, fed by refbuf and the tspc_div6 feedback, with the sampler on ck_ref; dead zone by bisection on one side each (one body, benches/dzpump.inc, on the blocks of benches/dzpump_blocks.inc), switch kick
      - deadzone_up, deadzone_dn, helper_kick_up, helper_kick_dn
    * - dzpump_lock
      - deck
@@ -1280,9 +1287,9 @@ Every open row and every part not built yet stands in signoff/pending with its r
 9.1 Sign-off time
 -----------------
 
-The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The clean-clone run of commit c155223 took 25 minutes (1532 s for the whole of .ci/run) and 147.1 CPU minutes (the sign-off 146.4), and that of commit 5ae9b20, with the same benches, 30 minutes and 151.3 CPU minutes, so both aims are met in both runs, and a 2-core machine would need about 74 minutes. The relock rows at slow read the slow corner's own run, which took one model bench run out, and the pump_mirror_lock fault added one model bench run at tt (203 CPU s, without the noise estimate). Earlier clean-clone runs of nearly the same benches took 211.5 CPU minutes (commit 8345e67), 252.5 (06759f5) and 269.6 (6e94db2), each with other simulations beside it on the machine, so the CPU time moves by a fifth or more from run to run, and the margin of the CPU aim is about that much.
+The sign-off is aimed at 180 CPU minutes and 40 minutes on 8 cores, so that a 2-core machine lands within CI's 120 minutes. `.ci/run` prints its wall time and CPU minutes, and `make test` prints the sign-off's own. The clean-clone run of commit 168bc21 took 26 minutes (1546 s for the whole of .ci/run) and 153.7 CPU minutes (the sign-off 153.1), so both aims are met, and a 2-core machine would need about 77 minutes. It holds the helper's rest bench (dzpump_lock, 24 runs of about 38 CPU s) beside the benches of commit c155223, whose run took 25 minutes and 147.1 CPU minutes, and that of commit 5ae9b20 30 minutes and 151.3 CPU minutes. The relock rows at slow read the slow corner's own run, which took one model bench run out, and the pump_mirror_lock fault added one model bench run at tt (203 CPU s, without the noise estimate). Earlier clean-clone runs of nearly the same benches took 211.5 CPU minutes (commit 8345e67), 252.5 (06759f5) and 269.6 (6e94db2), each with other simulations beside it on the machine, so the CPU time moves by a fifth or more from run to run, and the margin of the CPU aim is about that much.
 
-The table gives each bench's CPU time a run against the plan's share. The loop, model, spur and flow figures are their own cpu_s in the run of commit c155223. The other benches were timed by `/usr/bin/time` around `signoff sim` of the bench as it stands, one run at a time on a machine that other simulations loaded to between 1 and 12, and a `signoff sim` at tt or slow also runs that corner's -40 C point where the bench has one.
+The table gives each bench's CPU time a run against the plan's share. The loop, model, spur and flow figures are their own cpu_s in the run of commit 168bc21. The other benches were timed by `/usr/bin/time` around `signoff sim` of the bench as it stands, one run at a time on a machine that other simulations loaded to between 1 and 12, and a `signoff sim` at tt or slow also runs that corner's -40 C point where the bench has one.
 
 .. list-table::
    :header-rows: 1
@@ -1293,11 +1300,11 @@ The table gives each bench's CPU time a run against the plan's share. The loop, 
      - Plan's share (CPU s a run)
    * - loop
      - tt, slow, fast
-     - 923, 902, 1031
+     - 807, 819, 940
      - 1200
    * - model
      - tt, slow, fast; tt and fast at 105 C (and at tt once more for the pump_mirror_lock fault)
-     - 227, 240, 224; 222, 202 (203)
+     - 198, 219, 210; 217, 209 (161)
      - 300
    * - vco
      - tt with tt at -40 C; slow at -40 C
@@ -1325,17 +1332,17 @@ The table gives each bench's CPU time a run against the plan's share. The loop, 
      -
    * - spur
      - tt, slow, fast
-     - 108, 107, 113
+     - 113, 116, 118
      - 180
    * - flow
      - once
-     - 273
+     - 266
      - 600
    * - sspd_kick (signoff/sspd.toml)
      - tt
      - 36
      -
 
-In the run of commit c155223 the spec phase took 1280 s and the faults 209 s. Within the loop bench the ten-cycle runs took 367, 299 and 311 CPU s (tt, slow, fast), the settling runs 228, 204 and 206 s, the step runs 76, 73 and 78 s and the model fits 124, 135 and 118 s.
+In the run of commit 168bc21 the spec phase took 1342 s and the faults 173 s. Within the loop bench the ten-cycle runs took 274, 282 and 339 CPU s (tt, slow, fast), the settling runs 192, 189 and 227 s, the step runs 73, 68 and 69 s and the model fits 100, 117 and 100 s.
 
 Within the loop bench the settling run, the step run, the rest of the ten-cycle run and the fit of the model run side by side, so its wall time is that of the tuning, the probe and the longest of those four.

@@ -21,7 +21,7 @@ pinsampler is a 9.6 GHz sub-sampling PLL with a CML I/Q phase generator, built a
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run of commit c155223 (`.ci/run`), whose circuits, benches and model are those of this commit, except the vco rows' Kvco, which comes from the vco deck's runs of commit c2ca55a (its blocks are unchanged since, and the deck now saves fewer vectors, which leaves its figures bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C). Commit c155223 differs from this one in the documents and the pending list. Every figure of that run equals the one of the clean-clone run of commit 8345e67, which the earlier documents gave, because no circuit has changed since. The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers, the helper pump's logic held at the levels that its enable sets and no output drivers in the settling run only), and the model's agreement from the model of model.fit against the settling and step runs. Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
+Every figure below comes from the clean-clone sign-off run of commit 168bc21 (`.ci/run`), whose circuits, benches and model are those of this commit, except the vco rows' Kvco, which comes from the vco deck's runs of commit c2ca55a (its blocks are unchanged since, and the deck now saves fewer vectors, which leaves its figures bit-identical in signoff sim runs at tt, tt -40 C and slow -40 C). Commit 168bc21 differs from this one in the documents alone. The sampler and pump (sspd) is drawn (layout/sspd.py), passes the kit's DRC and LVS, and every bench that holds it simulates its capacitance-only extraction with the other blocks as schematic netlists with estimated wire loads (source "extracted" below). The tspc_div6 bench holds no sampler (schematic). Loop figures come from the loop bench's settling run or ten-cycle run (transistors, with a behavioural oscillator and dividers, the helper pump's logic held at the levels that its enable sets and no output drivers in the settling run only), and the model's agreement from the model of model.fit against the settling and step runs. Lock-time, bandwidth, margin and jitter figures come from the loop model fitted at that corner and driven by the RTL, and the jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis (model). The logic rows come from the OpenROAD flow (routed). The limits are the specification's, or the project's own where the plan sets them.
 
 | Figure | tt | slow | fast | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,8 @@ Every figure below comes from the clean-clone sign-off run of commit c155223 (`.
 | Least band overlap (% of a step) | 74.1 | 52.8 | 89.9 | at least 30 | vco | extracted |
 | Kvco over Vtune 0.35 to 0.85 V (MHz/V) | 197 to 206 | 195 to 216 | 195 to 207 | | vco | extracted |
 | Coil Q at 9.6 GHz | 11.09 | 10.38 | 11.41 | 10 to 12 | vco | extracted |
-| Helper dead zone, up and dn (ps) | 127.4, 224.2 | 173.9, 310.5 | 109.2, 164.3 | at least 63 | dzpump_up, dzpump_dn | extracted |
+| Helper dead zone, up and dn (ps) | 127.4, 224.2 | 166.0, 302.7 | 101.3, 164.3 | at least 63 | dzpump_up, dzpump_dn | extracted |
+| Helper charge in a cycle at rest, edges coinciding, worst of 8 mismatch samples (fC) | 0.058 | 0.002 | 0.007 | at most 2, flag low | dzpump_lock | extracted |
 | Divide-by-6 start, worst of 8 states (cycles) | 1 | 1 | 1 | at most 3 | tspc_div6 | schematic |
 | Divider thin-oxide stress (V) | 1.453 | 1.339 | 1.425 | at most 1.32, not met | tspc_div6 | schematic |
 | Quadrature error, no mismatch (deg) | 0.022 | 0.081 | 0.037 | at most 2 | quadrature | extracted |
@@ -40,13 +41,13 @@ Every figure below comes from the clean-clone sign-off run of commit c155223 (`.
 | Reference spur, larger sideband (dBc) | -56.98 | -54.45 | -58.93 | at most -42 | spur | extracted |
 | Charge kicked into the tank per clock edge (fC) | 0.359 | 0.551 | 0.252 | at most 0.5, not met | sspd_kick | extracted |
 | Tank load change between track and hold (%) | 1.98 | 1.34 | 2.33 | at most 10 | sspd_kick | extracted |
-| Settled timing error, last 20 reference cycles (ps) | 2.412 | 2.456 | 1.613 | at most 5 | loop, settling run | extracted |
-| Timing drift in lock (ps per reference cycle) | 0.0479 | 0.0436 | 0.0490 | at most 0.1 | loop, settling run | extracted |
+| Settled timing error, last 20 reference cycles (ps) | 2.412 | 2.441 | 1.613 | at most 5 | loop, settling run | extracted |
+| Timing drift in lock (ps per reference cycle) | 0.0479 | 0.0435 | 0.0490 | at most 0.1 | loop, settling run | extracted |
 | VCO cycles per reference cycle | 24.00046 | 24.00041 | 24.00047 | 23.99 to 24.01 | loop, settling run | extracted |
-| Error removed in ten reference cycles (%) | 28.2 | 24.2 | 29.7 | at least 10 | loop, ten-cycle run | extracted |
+| Error removed in ten reference cycles (%) | 28.2 | 25.5 | 29.7 | at least 10 | loop, ten-cycle run | extracted |
 | Model against the transistor runs (%) | 7.1 | 11.2 | 6.2 | at most 20 | loop | extracted and model |
 | Power, both supplies with output drive (mW) | 71.77 | 62.06 | 82.33 | at most 120 | loop, ten-cycle run | extracted |
-| Cold lock (us) | 13.41 | 14.03 | 14.20 | at most 20 | model | model |
+| Cold lock (us) | 13.42 | 14.00 | 14.16 | at most 20 | model | model |
 | Relock after 100 us of standby at 105 C (us) | 0.435 | 0.532 | 0.345 | at most 1.0 | model | model |
 | Closed-loop bandwidth over 392 to 408 MHz (MHz) | 6.60 to 8.35 | 5.45 to 6.60 | 6.46 to 8.01 | 5 to 12 | model | model |
 | Phase margin, worst over 392 to 408 MHz (deg) | 61.6 | 62.2 | 60.6 | at least 55 | model | model |
@@ -80,7 +81,7 @@ Both commands install what they need on a fresh machine (the Python packages of 
 
 While `make loop` runs it prints one line for each step: the phase (band search, detector sweep, model fit, operating point, the whole run), the simulated time reached against the run's length, and the log of the ngspice run in progress. The figures follow at the end, and stay in build/sim/loop_whole_tt.log, with the run's traces and the fitted model in build/sim/loop_whole_tt/spec/loop/tt (whole.csv, model/params.json).
 
-`.ci/run` installs the system packages, calls `make test` and prints its wall time and its CPU minutes, those of the tests and of every sign-off with their child processes. The sign-off's own CPU minutes and wall time are printed by `make test` above the pending list. The clean-clone run of commit c155223 took 25 minutes and 147.1 CPU minutes on 8 cores, and that of commit 5ae9b20 30 minutes and 151.3 CPU minutes, against an aim of 40 minutes and 180 CPU minutes, so a 2-core machine would need about 74 minutes. Earlier runs of nearly the same benches took 211 to 270 CPU minutes with other simulations beside them, so the time moves by a fifth or more from run to run. `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
+`.ci/run` installs the system packages, calls `make test` and prints its wall time and its CPU minutes, those of the tests and of every sign-off with their child processes. The sign-off's own CPU minutes and wall time are printed by `make test` above the pending list. The clean-clone run of commit 168bc21 took 26 minutes and 153.7 CPU minutes on 8 cores, against an aim of 40 minutes and 180 CPU minutes, so a 2-core machine would need about 77 minutes. Earlier runs of nearly the same benches took 211 to 270 CPU minutes with other simulations beside them, so the time moves by a fifth or more from run to run. `make flow` runs the logic's OpenROAD flow alone (flow/run.sh into build/flow), which the sign-off runs as its flow bench.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs every bench at the corners of signoff/pinsampler.limits.toml and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. The project also needs ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen (which `signoff` runs for LVS and extraction), OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, Python 3 (numpy, scipy, cocotb and pytest come from requirements.txt) and the IHP SG13G2 kit under `$PDK_ROOT`.
 
